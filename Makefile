@@ -1,0 +1,52 @@
+CODE ?= 1
+VDD ?= 1.08
+CONFIG = signoff/lempf.toml
+CELLS = gm_gyr gm_term rcomp bias
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SIM = signoff sim $(CONFIG)
+
+.PHONY: all netlists logic sim corners mc wake test check clean
+
+all: netlists logic
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+# xschem comments out the top cell's .subckt line, its continuations and .ends, so they are restored for the top level
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*_unit.sch)
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o $(CURDIR)/build/xschem -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.raw.spice > $@
+	rm build/xschem/$*.raw.spice
+
+logic: build/syn/lempf_ctrl.spice
+
+build/syn/lempf_ctrl.spice: rtl/lempf_ctrl.sv syn/lempf_ctrl.ys syn/synth.sh
+	syn/synth.sh
+
+# design runs, one corner each; each leaves its table in build/signoff/lempf.sim.BENCH/spec
+sim: all
+	$(SIM) ac1 --corner tt --at code=$(CODE)
+	$(SIM) thd --corner tt --at code=$(CODE)
+	$(SIM) noise --corner tt --at code=$(CODE)
+
+corners: all
+	for corner in slow fast; do \
+	  for bench in ac1 thd noise; do $(SIM) $$bench --corner $$corner --at code=$(CODE) || exit 1; done; \
+	done
+
+mc: all
+	$(SIM) mc --corner slow --at vdd=$(VDD)
+
+wake: all
+	$(SIM) wake --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+check: all test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+* lempf output noise, code 1
+.include spice/lempf.spice
+.include build/syn/lempf_ctrl.spice
+.include benches/fixture.spice
+vdd vdd 0 {vdd}
+.param code=1
+.include benches/code.spice
+vpd pd_b 0 {vdd}
+.nodeset v(pd)=0
+iinp 0 inp dc 0 ac 1
+
+.control
+noise v(outp,outn) iinp dec 40 1meg 1g
+setplot noise1
+let onoise = onoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise
+.endc
+.end

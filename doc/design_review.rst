@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan. Each finding below holds a failing case that was
+worked by hand, the fix taken into the design, and the run that covers it.
+Two further cases came from a second reading of the plan and are listed as
+S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A triode resistor in series with the floating C2 cannot conduct,
+       because both plates sit at the node common mode. C2 is then open and
+       the cutoff at code 1 moves to 55.6 MHz.
+     - Blocks the specification
+     - C2 has no resistor. The resistors of C1, CL and C3 sit at the vss plate.
+     - ac1 (fc_code1_typ), codes (ratio rows), every corner
+   * - R2
+     - Headroom at the slow corner was worked with the typical threshold, so
+       the nodes reach the ceiling of the PMOS stack under the tone.
+     - Costs margin (THD at slow)
+     - Input and sink NMOS at L = 0.25 um, PMOS source Vsd near 0.29 V,
+       sink drains set through vcn, wide NMOS cascodes.
+     - thd prints the smallest Vds - Vdsat over the record, ac1 and ac5 at rest
+   * - R3
+     - The folding node gives 20 to 40 ps of excess delay, not a few ps, so
+       ratio5 and ripple at code 5 grow.
+     - Costs margin (ratio and ripple)
+     - R sized from the cells' own excess phase (about 35 ps), 6 Ohm on C1,
+       CL and C3, one value for both cells.
+     - codes (ratio5), ac5 (ripple_code5)
+   * - R4
+     - In power-down the bench holds node 1 at 0.6 V, so the input NMOS stay
+       on and each PMOS source leaks alone across the supply.
+     - Costs margin (stretch row)
+     - Nodes 1, L and 3 are clamped to vss, iref draws nothing, and the
+       bench reference mirror has its own supply.
+     - pd at the fast corner (pd_current)
+   * - R5
+     - A code step joins gate lines parked at vdd to the vbp bus and turns
+       every unit off for about 100 ns.
+     - Mode change, no row
+     - The fast-charge path also fires on any change of the enables.
+     - wake prints t_code_step_ns for a step from code 1 to 5 under a tone
+   * - R6
+     - Wake and start-up at code 1 miss the code-5 output common-mode error,
+       which is seven times larger.
+     - Bench would miss the worst case
+     - Both benches run codes 1 and 5 and report the slower.
+     - wake and startup, every corner
+   * - R7
+     - rppd moves 10% with its corner, so a fixed drive misses 300 mVpp at
+       the fast corner, and a gain read as V/1 kOhm is off by 0.9 dB.
+     - Bench would fail for the wrong reason
+     - The thd drive comes from the 10 MHz gain at the corner, and the
+       output current is read through 0 V sources.
+     - thd (thd_swing), ac1 (gain_code1), fast corner
+   * - R8
+     - Mismatch, stability and start-up runs were left out of the CPU budget.
+     - Costs margin (CI time)
+     - The mc nominal is AC only, latching comes from one 100 ns kick per
+       code, and the CI wall time is recorded.
+     - CI wall time in the README
+   * - R9
+     - There was no noise budget, so dynamic range would close near 49.8 dB.
+     - Costs margin (stretch row)
+     - Noise budget of 300 uV rms to 100 MHz, THD target of -46 dB.
+     - noise (noise_uv) and thd at code 1
+   * - R10
+     - Gate capacitance that moves with code is about 2.3%, not 1%.
+     - Costs margin (ratio)
+     - 2.5% budgeted and carried into the ratio sum.
+     - codes (ratio rows), every corner
+   * - R11
+     - Any node-3 common-mode current error is copied ten times onto the
+       1 kOhm loads at code 5.
+     - Minor
+     - Sink drains held by vcn, output common mode printed.
+     - ac1 and ac5 print out_cm_mv
+   * - S1
+     - Wake and start-up taken against the end of their own record pass for
+       a filter that never wakes.
+     - Bench would pass a dead filter
+     - Targets come from a run at the same corner and code that starts
+       awake. A record that does not end at them reads as the whole record
+       and prints a note.
+     - wake and startup; tests of the settle measurement; goals on the final
+       common-mode and tone errors
+   * - S2
+     - Ripple taken to the last passband maximum reads 0 dB for a drooping
+       passband that has none.
+     - Bench would pass a droop beyond the row
+     - Ripple is taken to the last maximum or 0.8 of the measured cutoff,
+       whichever is higher.
+     - ac1 and ac5 (ripple rows); a test on a drooping response

@@ -1,0 +1,44 @@
+* lempf filter top level
+
+.subckt lempf inp inn outp outn code0 code1 code2 pd iref vdd vss
+
+* control and bias
+xctrl code0 code1 code2 pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b vdd vss lempf_ctrl
+xbias vdd vss iref pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b
++ vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn irc
++ inp inn nlp nln n3p n3n bias
+xrcomp irc b1p b1n blp bln b3p b3n vss rcomp
+
+* gyrator: node 1 and node 3 into L, L back into 1 and 3
+xg1l vdd vss inp inn nln nlp vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+xg3l vdd vss n3p n3n nlp nln vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+xgl1 vdd vss nlp nln inp inn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+xgl3 vdd vss nlp nln n3n n3p vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+
+* terminations and the 2 gm output
+xt1 vdd vss inp inn inp inn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
+xt3 vdd vss n3p n3n n3p n3n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
+xo1 vdd vss n3p n3n outp outn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
+xo2 vdd vss n3p n3n outp outn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
+
+* ladder capacitors, bottom plates of C1, CL and C3 on the compensation resistors
+xc1p inp b1p cap_cmim w=54.7u l=54.7u
+xc1n inn b1n cap_cmim w=54.7u l=54.7u
+xclp nlp blp cap_cmim w=52.7u l=52.7u
+xcln nln bln cap_cmim w=52.7u l=52.7u
+xc3p n3p b3p cap_cmim w=54.7u l=54.7u
+xc3n n3n b3n cap_cmim w=54.7u l=54.7u
+xc2p inp n3p cap_cmim w=17u l=17u
+xc2n inn n3n cap_cmim w=17u l=17u
+
+* estimated wire loads
+xw1p inp vss cparasitic c=40f
+xw1n inn vss cparasitic c=40f
+xwlp nlp vss cparasitic c=40f
+xwln nln vss cparasitic c=40f
+xw3p n3p vss cparasitic c=50f
+xw3n n3n vss cparasitic c=50f
+xwop outp vss cparasitic c=30f
+xwon outn vss cparasitic c=30f
+
+.ends lempf
