@@ -1,26 +1,9 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 import measure
 from measure import MeasureError, write_table
-
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-
-
-def run(*args, code=0):
-    result = subprocess.run([sys.executable, "-m", "measure", *map(str, args)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == code, result.stderr
-    return result
-
-
-def figures(result):
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+from measure_cli import CASES, figures, run
 
 
 def sweep():

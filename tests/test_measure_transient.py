@@ -1,35 +1,13 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 import measure
 from measure import MeasureError, write_table
-
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+from measure_cli import CASES, figures, notes, run
 
 F0 = 10e6
 PERIOD = 1 / F0
 OMEGA = 2 * np.pi * F0
-
-
-def run(*args, code=0):
-    result = subprocess.run([sys.executable, "-m", "measure", *map(str, args)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == code, result.stderr
-    return result
-
-
-def figures(result):
-    lines = [line for line in result.stdout.splitlines() if not line.startswith("note:")]
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
-
-
-def notes(result):
-    return [line for line in result.stdout.splitlines() if line.startswith("note:")]
 
 
 def time_axis(stop, seed, events=(), longest=0.5e-9):
