@@ -2,6 +2,7 @@
 .include spice/lempf.spice
 .include build/syn/lempf_ctrl.spice
 .include benches/fixture.spice
+.csparam level={vdd}
 vdd vdd 0 {vdd}
 .param code=1
 .include benches/code.spice
@@ -12,8 +13,7 @@ iinn 0 inn dc 0 ac -0.5
 
 .control
 * code bits through inverters: a source at 0 V sets its bit
-op
-let supply = v(vdd)
+let supply = level
 set supply = "$&supply"
 ac dec 50 1meg 10g
 let gain1 = db(i(vsensep) - i(vsensen))

@@ -2,9 +2,8 @@
 .include spice/lempf.spice
 .include build/syn/lempf_ctrl.spice
 .include benches/fixture.spice
+.csparam level={vdd}
 vdd vdd 0 pwl(0 {vdd} 1u {vdd})
-vlevel level 0 {vdd}
-rlevel level 0 1meg
 .param code=1
 .include benches/code.spice
 vpd pd_b 0 {vdd}
@@ -13,8 +12,7 @@ iinp 0 inp sin(0 25u 10meg)
 iinn 0 inn sin(0 -25u 10meg)
 
 .control
-op
-let supply = v(level)
+let supply = level
 set supply = "$&supply"
 set wr_singlescale
 set wr_vecnames

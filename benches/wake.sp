@@ -2,6 +2,7 @@
 .include spice/lempf.spice
 .include build/syn/lempf_ctrl.spice
 .include benches/fixture.spice
+.csparam level={vdd}
 vdd vdd 0 {vdd}
 vcode0 code0_b 0 0
 vcode1 code1_b 0 {vdd}
@@ -12,8 +13,7 @@ iinp 0 inp sin(0 25u 10meg)
 iinn 0 inn sin(0 -25u 10meg)
 
 .control
-op
-let supply = v(vdd)
+let supply = level
 set supply = "$&supply"
 set wr_singlescale
 set wr_vecnames

@@ -92,8 +92,8 @@ S1 and S2.
      - Targets come from a run at the same corner and code that starts
        awake. A record that does not end at them reads as the whole record
        and prints a note.
-     - wake and startup; tests of the settle measurement; goals on the final
-       common-mode and tone errors
+     - wake and startup (wake and startup rows); tests of the settle
+       measurement on a record that never wakes
    * - S2
      - Ripple taken to the last passband maximum reads 0 dB for a drooping
        passband that has none.

@@ -21,9 +21,32 @@ LEMPF is the channel filter of a hard-disk read channel, a hard macro in IHP SG1
 
 ## Results
 
-Figures are from transistors on the schematic (xschem netlists with the kit's junction estimates and the estimated wire loads in the top level). No block is drawn yet and there is no behavioural model yet. All figures below come from one `signoff run signoff/lempf.toml` on 2026-12-23 in this work tree, before the commit that added this table; its verdict was SIGNOFF OPEN.
+Figures are from transistors on the schematic: xschem netlists with the kit's junction estimates, and the estimated wire loads of the top level. No block is drawn yet and there is no behavioural model yet. Every figure below comes from the CI script (`.ci/run`) run in a fresh clone of commit c248e1a on 2026-12-23, which ended in SIGNOFF FAIL. In that run the start-up bench lost its operating point at slow and fast, six mismatch samples gave no value, and four goals named figures that signoff does not record. The start-up bench has been mended since, the mismatch rows are on the pending list, and the goals are gone. The start-up and noise figures come from `signoff sim signoff/lempf.toml BENCH --corner CORNER` runs of the mended benches on the same day.
 
-The table is filled from the CI run of this tree.
+| figure | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 85 C) |
+|---|---|---|---|---|
+| cutoff at code 1 (MHz) | 46 to 54 at tt | 49.63 | | |
+| passband gain at code 1 (dB) | -1 to 1 | -0.33 | -0.46 | -0.67 |
+| cutoff ratio, code 2 to code 1 | 1.88 to 2.12 | 1.999 | 1.995 | 2.002 |
+| cutoff ratio, code 3 to code 1 | 2.82 to 3.18 | 2.981 | 2.972 | 2.994 |
+| cutoff ratio, code 4 to code 1 | 3.76 to 4.24 | 3.938 | 3.922 | 3.963 |
+| cutoff ratio, code 5 to code 1 | 4.70 to 5.30 | 4.868 | 4.835 | 4.906 |
+| ripple at code 1 (dB) | at most 1 | 0.29 | 0.29 | 0.35 |
+| ripple at code 5 (dB) | at most 1.5 | 0.32 | 0.40 | 0.38 |
+| attenuation beyond 3 fc, code 1 (dB) | at least 22 | 37.7 | 37.6 | 37.2 |
+| attenuation beyond 3 fc, code 5 (dB) | at least 22 | 43.9 | 44.0 | 42.9 |
+| THD at 300 mVpp, 10 MHz, code 1 (dB) | at most -40 | -43.4 | -42.8 | -40.8 |
+| output swing of the THD run (mVpp) | at least 300 | 304.9 | 304.8 | 302.2 |
+| wake-up, worst of codes 1 and 5 (ns) | at most 500 | 130 | 144 | 105 |
+| start-up, worst of codes 1 and 5 (ns) | at most 1000 | 90 | 137 | 82 |
+| latched codes after the kicks | 0 | 0 | 0 | 0 |
+| node L common-mode overshoot, code 5 (%) | at most 30 | 0.40 | 0.40 | 0.32 |
+| power at code 5 (mW) | at most 34 at tt | 31.4 | | |
+| power-down current (uA), stretch | at most 2 at fast | | | 3.9 |
+| output noise to 100 MHz, code 1 (uV rms) | budget 300, no row | 441 | | |
+| logic bench failures and unknown outputs | 0 | 0 and 0 | | |
+
+The mismatch bench at the slow corner gave 24 of 30 samples in that run, with cutoff deviations of at most 2.7% at code 1 and 2.4% at code 5 and no latch. That CI run took about 28 minutes on 8 cores, 1,594 s of it for the specification rows and 42 s for the planted faults.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
