@@ -5,7 +5,7 @@ CELLS = gm_gyr gm_term rcomp bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all netlists logic sim corners mc wake test check clean
+.PHONY: all netlists logic sim corners mc wake noise test check clean
 
 all: netlists logic
 
@@ -42,10 +42,17 @@ mc: all
 wake: all
 	$(SIM) wake --corner tt
 
+# signoff runs only the benches that a row uses, and no row reads the noise bench
+noise: all
+	for corner in tt slow fast; do \
+	  $(SIM) noise --corner $$corner | tee build/noise.$$corner.log; \
+	  grep -q 'noise_uv=' build/noise.$$corner.log || exit 1; \
+	done
+
 test:
 	python3 -m pytest -q tests
 
-check: all test
+check: all test noise
 	signoff run $(CONFIG)
 
 clean:

@@ -43,7 +43,7 @@ Figures are from transistors on the schematic: xschem netlists with the kit's ju
 | node L common-mode overshoot, code 5 (%) | at most 30 | 0.40 | 0.40 | 0.32 |
 | power at code 5 (mW) | at most 34 at tt | 31.4 | | |
 | power-down current (uA), stretch | at most 2 at fast | | | 3.9 |
-| output noise to 100 MHz, code 1 (uV rms) | budget 300, no row | 441 | | |
+| output noise to 100 MHz, code 1 (uV rms) | budget 300, no row | 441 | 448 | 412 |
 | logic bench failures and unknown outputs | 0 | 0 and 0 | | |
 
 The mismatch bench at the slow corner gave 24 of 30 samples in that run, with cutoff deviations of at most 2.7% at code 1 and 2.4% at code 5 and no latch. That CI run took about 28 minutes on 8 cores, 1,594 s of it for the specification rows and 42 s for the planted faults.
@@ -56,7 +56,7 @@ Set-up and the main job, the whole filter at the typical corner (AC, THD and .no
 
     make sim CODE=1
 
-The tests, which CI runs (build from source, pytest of the measurement code, then `signoff run` on every configuration):
+The tests, which CI runs (build from source, pytest of the measurement code, the noise bench at the three corners, which no row reads, then `signoff run` on every configuration):
 
     make check
 
