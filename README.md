@@ -21,7 +21,7 @@ LEMPF is the channel filter of a hard-disk read channel, a hard macro in IHP SG1
 
 ## Results
 
-Figures are from transistors on the schematic: xschem netlists with the kit's junction estimates, and the estimated wire loads of the top level. No block is drawn yet and there is no behavioural model yet. Every figure below comes from the CI script (`.ci/run`) run in a fresh clone of commit c248e1a on 2026-12-23, which ended in SIGNOFF FAIL. In that run the start-up bench lost its operating point at slow and fast, six mismatch samples gave no value, and four goals named figures that signoff does not record. The start-up bench has been mended since, the mismatch rows are on the pending list, and the goals are gone. The start-up and noise figures come from `signoff sim signoff/lempf.toml BENCH --corner CORNER` runs of the mended benches on the same day.
+Figures are from transistors on the schematic: xschem netlists with the kit's junction estimates, and the estimated wire loads of the top level. No block is drawn yet and there is no behavioural model yet. Every figure below comes from the CI script (`.ci/run`) run in a fresh clone of commit 840bd35 with an empty HOME on 2026-12-23, which ended in SIGNOFF OPEN. The noise figures come from the `make noise` step of that run, which calls `signoff sim` because no row reads the noise bench.
 
 | figure | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ Figures are from transistors on the schematic: xschem netlists with the kit's ju
 | output noise to 100 MHz, code 1 (uV rms) | budget 300, no row | 441 | 448 | 412 |
 | logic bench failures and unknown outputs | 0 | 0 and 0 | | |
 
-The mismatch bench at the slow corner gave 24 of 30 samples in that run, with cutoff deviations of at most 2.7% at code 1 and 2.4% at code 5 and no latch. That CI run took about 28 minutes on 8 cores, 1,594 s of it for the specification rows and 42 s for the planted faults.
+The mismatch bench at the slow corner gave 24 of 30 samples in that run, with cutoff deviations of at most 2.7% at code 1 and 2.4% at code 5 and no latch. The other six lose their operating point at code 5. That CI run took 2,238 s on 8 cores (2,107 s for the specification rows and 28 s for the planted faults), over the 30-minute aim, and a leftover simulation of an earlier, stopped CI run shared the cores for most of it.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
