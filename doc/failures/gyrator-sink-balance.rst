@@ -10,3 +10,5 @@ with equal halves.
 The cross half is 2.5% wider (8.1 against 7.9 um), which cancels the output
 conductance of the cascodes. Gain at code 1 is -0.4 dB and the ripple 0.24 dB.
 The same sensitivity makes sink mismatch the main term of the mismatch yield.
+
+The figures are from transistors on the schematic, in design runs of 2026-12-23 (signoff sim and one-off ngspice decks kept outside the tree).

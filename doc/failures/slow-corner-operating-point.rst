@@ -11,3 +11,5 @@ The benches now run with method=gear and the default reltol. The thd figure at
 tt is the same to 0.01 dB as with reltol = 1e-4. The kit inverters that drive
 code and pd also get .nodeset hints from the code, because without them the
 operating point at the slow corner took minutes.
+
+The figures are from transistors on the schematic, in design runs of 2026-12-23 (signoff sim and one-off ngspice decks kept outside the tree).

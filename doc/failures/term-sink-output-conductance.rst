@@ -10,3 +10,5 @@ units at code 5 lost about 44%. The AC run at code 1 with ideal bias lines read
 The sink is now cascoded by an NMOS at vcn, and the unit is switched by that
 cascode gate. The sink gate vbn is a global bias. The same AC run reads
 -0.4 dB at code 1 with the output common mode at 0.59 V.
+
+The figures are from transistors on the schematic, in design runs of 2026-12-23 (signoff sim and one-off ngspice decks kept outside the tree).

@@ -16,3 +16,5 @@ bias voltage stays where it was, and the capacitors grew by 30% to keep the
 cutoff. The thd run at tt now reads -43.4 dB, and the power at code 5 rises to
 31.4 mW. A common-mode loop with more conductance at the nodes is the way to
 the -46 dB target without more power.
+
+The figures are from transistors on the schematic, in design runs of 2026-12-23 (signoff sim and one-off ngspice decks kept outside the tree).
