@@ -5,9 +5,13 @@ CELLS = gm_gyr gm_term rcomp bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all netlists logic sim corners mc wake noise test check clean
+.PHONY: all deps netlists logic sim corners mc wake noise test check clean
 
 all: netlists logic
+
+# the measurement package that every bench's post step calls
+deps:
+	python3 -m pip install --quiet --no-cache-dir numpy scipy pytest
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -26,7 +30,7 @@ build/syn/lempf_ctrl.spice: rtl/lempf_ctrl.sv syn/lempf_ctrl.ys syn/synth.sh
 	syn/synth.sh
 
 # design runs, one corner each; each leaves its table in build/signoff/lempf.sim.BENCH/spec
-sim: all
+sim: deps all
 	$(SIM) ac1 --corner tt --at code=$(CODE)
 	$(SIM) thd --corner tt --at code=$(CODE)
 	$(SIM) noise --corner tt --at code=$(CODE)
@@ -49,7 +53,7 @@ noise: all
 	  grep -q 'noise_uv=' build/noise.$$corner.log || exit 1; \
 	done
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
 check: all test noise

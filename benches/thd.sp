@@ -19,73 +19,22 @@ let drive_n = -drive
 alter @iinp[sin] = [ 0 $&drive 10meg ]
 alter @iinn[sin] = [ 0 $&drive_n 10meg ]
 
-* headroom of unit 1 in every cell over the record
-foreach dev xg1l xg3l xgl1 xgl3 xt1 xt3 xo1 xo2
-  foreach m xm1 xm2
-    save @n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vds] @n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vdss]
-  end
-end
-foreach dev xg1l xg3l xgl1 xgl3
-  foreach m xm8 xm9
-    save @n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vds] @n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vdss]
-  end
-  foreach m xm4 xm5 xm6 xm7 xm11 xm12 xm13 xm14
-    save @n.xdut.{$dev}.x1.{$m}.nsg13_lv_nmos[vds] @n.xdut.{$dev}.x1.{$m}.nsg13_lv_nmos[vdss]
-  end
-end
-foreach dev xt1 xt3 xo1 xo2
-  foreach m xm6 xm7
-    save @n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vds] @n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vdss]
-  end
-  foreach m xm4 xm5 xm9 xm10
-    save @n.xdut.{$dev}.x1.{$m}.nsg13_lv_nmos[vds] @n.xdut.{$dev}.x1.{$m}.nsg13_lv_nmos[vdss]
-  end
-end
+op
+show n : vds vdss ids vgs vsb > headroom_rest.txt
 save outp outn
 tran 0.25n 700n
-
-let headroom_mv = 1000
-foreach dev xg1l xg3l xgl1 xgl3 xt1 xt3 xo1 xo2
-  foreach m xm1 xm2
-    let margin = 1000*vecmin(@n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vds] - @n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vdss])
-    if margin < headroom_mv
-      let headroom_mv = margin
-    end
-  end
-end
-foreach dev xg1l xg3l xgl1 xgl3
-  foreach m xm8 xm9
-    let margin = 1000*vecmin(@n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vds] - @n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vdss])
-    if margin < headroom_mv
-      let headroom_mv = margin
-    end
-  end
-  foreach m xm4 xm5 xm6 xm7 xm11 xm12 xm13 xm14
-    let margin = 1000*vecmin(@n.xdut.{$dev}.x1.{$m}.nsg13_lv_nmos[vds] - @n.xdut.{$dev}.x1.{$m}.nsg13_lv_nmos[vdss])
-    if margin < headroom_mv
-      let headroom_mv = margin
-    end
-  end
-end
-foreach dev xt1 xt3 xo1 xo2
-  foreach m xm6 xm7
-    let margin = 1000*vecmin(@n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vds] - @n.xdut.{$dev}.x1.{$m}.nsg13_lv_pmos[vdss])
-    if margin < headroom_mv
-      let headroom_mv = margin
-    end
-  end
-  foreach m xm4 xm5 xm9 xm10
-    let margin = 1000*vecmin(@n.xdut.{$dev}.x1.{$m}.nsg13_lv_nmos[vds] - @n.xdut.{$dev}.x1.{$m}.nsg13_lv_nmos[vdss])
-    if margin < headroom_mv
-      let headroom_mv = margin
-    end
-  end
-end
-print headroom_mv
-
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt vout
+
+* headroom of every MOS device at six phases of one tone period, so each node's peak
+* is caught within 15 degrees; a tran cannot be paused in batch mode, so each phase is a run of its own
+save outp
+foreach phase 0 1 2 3 4 5
+  let stop = 150e-9 + $phase*100e-9/6
+  tran 0.5n $&stop
+  show n : vds vdss ids vgs vsb > headroom_phase{$phase}.txt
+end
 .endc
 .end

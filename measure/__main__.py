@@ -3,7 +3,7 @@ import math
 import sys
 
 from . import figures
-from .table import MeasureError, read_table
+from .table import MeasureError, read_show, read_table
 
 
 class Parser(argparse.ArgumentParser):
@@ -55,6 +55,13 @@ def run_noise(args):
     return figures.noise(*read_table(args.file, ["frequency", "onoise"]), args.fmax), []
 
 
+def run_headroom(args):
+    rest = read_show(args.rest) if args.rest else None
+    results = [figures.headroom(read_show(path), args.supply, args.min_current, rest=rest)
+               for path in args.file]
+    return min(results, key=lambda result: result[0]["headroom_mv"])
+
+
 def run_deviation(args):
     return figures.deviation(args.nominal, args.sample, args.name), []
 
@@ -98,6 +105,12 @@ def build_parser():
 
     sub = kind("noise", run_noise)
     sub.add_argument("--fmax", type=float, required=True)
+
+    sub = kind("headroom", run_headroom, file=False)
+    sub.add_argument("file", nargs="+")
+    sub.add_argument("--supply", type=float, required=True)
+    sub.add_argument("--min-current", type=float, default=1e-6)
+    sub.add_argument("--rest", help="choose the devices from this operating point")
 
     sub = kind("deviation", run_deviation, file=False)
     sub.add_argument("--nominal", type=float, required=True)

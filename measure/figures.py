@@ -188,3 +188,24 @@ def noise(frequency, onoise, fmax):
 def deviation(nominal, sample, name="deviation_pct"):
     _require(nominal > 0, "the nominal value must be positive")
     return {name: 100 * abs(sample - nominal) / nominal}
+
+
+def headroom(devices, supply, min_current=1e-6, switch_fraction=0.95, rest=None):
+    """Smallest Vds - Vdsat of the MOS devices that carry current at rest and are not switches.
+
+    A switch has its gate at the opposite rail from its bulk, so its gate-to-bulk
+    voltage is the whole supply. Under a tone the devices are chosen at rest, so that
+    triode resistors, which carry only signal current, stay out."""
+    _require(supply > 0, "the supply must be positive")
+    rest = devices if rest is None else rest
+    chosen = [name for name, values in rest.items()
+              if abs(values["ids"]) >= min_current
+              and values["vgs"] + values["vsb"] < switch_fraction * supply]
+    _require(len(chosen) > 0, "no device carries current")
+    missing = [name for name in chosen if name not in devices]
+    if missing:
+        raise MeasureError(f"{len(missing)} devices of the rest point are missing, {missing[0]} first")
+    worst = min(chosen, key=lambda name: devices[name]["vds"] - devices[name]["vdss"])
+    margin = devices[worst]["vds"] - devices[worst]["vdss"]
+    return ({"headroom_mv": 1e3 * margin, "headroom_devices": len(chosen)},
+            [f"smallest Vds - Vdsat in {worst}"])

@@ -45,3 +45,54 @@ def write_table(path, columns):
     data = np.column_stack([np.asarray(columns[name], float) for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in data]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+SHOW_PARAMETERS = ("vds", "vdss", "ids", "vgs", "vsb")
+
+
+def read_show(path):
+    """MOS operating points from ngspice's `show n : vds vdss ids vgs vsb` written to a file."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read the file ({error})") from None
+
+    devices = {}
+    names = None
+    mos = False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+
+        # model header, then a block of devices in columns
+        if words[0].endswith(":") and words[0] != "model:":
+            mos = words[0].upper().startswith("PSP")
+            names = None
+            continue
+        if not mos or words[0] == "model":
+            continue
+        if words[0] == "device":
+            names = words[1:]
+            if not names or any(name in devices for name in names):
+                raise MeasureError(f"{path}: line {number} repeats a device or names none")
+            for name in names:
+                devices[name] = {}
+            continue
+        if names is None or words[0] not in SHOW_PARAMETERS or len(words) != len(names) + 1:
+            raise MeasureError(f"{path}: line {number} is not a parameter row of the device block")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} holds a value that is not a number") from None
+        for name, value in zip(names, values):
+            devices[name][words[0]] = value
+
+    if not devices:
+        raise MeasureError(f"{path}: no MOS device")
+    for name, values in devices.items():
+        missing = [parameter for parameter in SHOW_PARAMETERS if parameter not in values]
+        if missing:
+            raise MeasureError(f"{path}: device {name} lacks {', '.join(missing)}")
+    return devices
