@@ -5,7 +5,7 @@ CELLS = gm_gyr gm_term rcomp bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all netlists logic sim corners mc wake noise test check clean
+.PHONY: all netlists logic sim corners mc wake noise test check clean layout
 
 all: netlists logic
 
@@ -48,6 +48,16 @@ noise: all
 	  $(SIM) noise --corner $$corner | tee build/noise.$$corner.log; \
 	  grep -q 'noise_uv=' build/noise.$$corner.log || exit 1; \
 	done
+
+# Magic exits 0 even when the script fails, so the GDS is removed first and must come back.
+# The extraction runs without the merged netlist, which it is about to replace.
+layout: build/xschem/gm_gyr.spice
+	@mkdir -p build/layout
+	rm -f build/layout/gm_gyr.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gm_gyr.tcl < /dev/null
+	test -s build/layout/gm_gyr.gds
+	signoff extract signoff/gm_gyr.toml gm_gyr -D merged=
+	python3 layout/merge.py build/extracted/gm_gyr.spice build/layout/gm_gyr.merged.spice
 
 test:
 	python3 -m pytest -q tests
