@@ -1,5 +1,3 @@
-# gm_gyr: ten half-units in one common-centroid column pattern, kit MOS generators, straight tracks
-
 # device sizes, as in cells/gm_gyr_half.sch (w is the total width over all fingers)
 set devices {
     source  pmos 46.8 0.3  6
@@ -18,6 +16,7 @@ set side_order {a {p n} b {n p}}
 # wiring pitches (um)
 set track_width 0.3
 set track_pitch 0.7
+set signal_pitch 2.0
 set line_width 0.3
 set jog_width 0.2
 set strap_height 0.5
@@ -133,9 +132,8 @@ proc width_of {name} {
     return [expr {[dict get $dev $name right] - [dict get $dev $name left]}]
 }
 
-# rows, bottom to top, with the devices of one side in each
-# Each device has two nets on its contact columns: even columns (from the left) and odd ones.
-# The upper strap of a row carries the first net named, the lower strap the second.
+# rows, bottom to top, with the devices of one side column in each
+# nets of each device: upper strap, lower strap, gate
 set rows {
     halves  {diode {d vss out_s} cross {x vss out_o}}
     sinkcas {dcas {out_s d vcn} xcas {out_s x vcn}}
@@ -143,7 +141,7 @@ set rows {
     cascode {cascode {f out_s vcp}}
     source  {source {vdd f vbp}}
 }
-# even and odd column nets, in the order of the table above
+# nets of the even and odd contact columns, counted from the left
 set column_nets {
     diode   {d vss}
     cross   {x vss}
@@ -201,11 +199,17 @@ foreach {row members} $rows {
         upper [snap [expr {$center + $wmin / 4.0}]] lower [snap [expr {$center - $wmin / 4.0}]] \
         strap [expr {min($strap_height, $wmin / 4.0)}] gate_top [expr {$center + $above}]]
     set y [expr {$center + $above + $channel_margin}]
+    # the two tracks of a signal pair are set apart to keep their coupling low
+    set pitch [expr {[llength [dict get $channels $row]] == 2 ? $signal_pitch : $track_pitch}]
     foreach track [dict get $channels $row] {
         dict set track_y $track [snap $y]
-        set y [expr {$y + $track_pitch}]
+        set y [expr {$y + $pitch}]
     }
-    set y [expr {$y - $track_pitch + $channel_margin}]
+    set y [expr {$y - $pitch + $channel_margin}]
+    if {$row eq "sinkcas"} {
+        set substrate_tap_y [snap [expr {$y + 0.2}]]
+        set y [expr {$substrate_tap_y + 0.3}]
+    }
     if {$row eq "input"} {
         set well_bottom [snap $y]
         set well_tap_y [snap [expr {$y + 0.65}]]
@@ -358,13 +362,14 @@ foreach dummy_x [list [expr {$dummy_width / 2.0}] [expr {$width - $dummy_width /
             via 3 $dummy_x $py
             lappend ys $py
         }
+        set tap_y [expr {$supply eq "vdd" ? $well_tap_y : $substrate_tap_y}]
+        foreach level {1 2 3} {
+            via $level $dummy_x $tap_y
+        }
+        rect m2 [expr {$dummy_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$dummy_x + 0.2}] [expr {$tap_y + 0.2}]
+        rect m3 [expr {$dummy_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$dummy_x + 0.2}] [expr {$tap_y + 0.2}]
+        lappend ys $tap_y
         if {$supply eq "vdd"} {
-            foreach level {1 2 3} {
-                via $level $dummy_x $well_tap_y
-            }
-            rect m2 [expr {$dummy_x - 0.2}] [expr {$well_tap_y - 0.2}] [expr {$dummy_x + 0.2}] [expr {$well_tap_y + 0.2}]
-            rect m3 [expr {$dummy_x - 0.2}] [expr {$well_tap_y - 0.2}] [expr {$dummy_x + 0.2}] [expr {$well_tap_y + 0.2}]
-            lappend ys $well_tap_y
             lappend ys [expr {$top_rail_bottom + 0.5}]
         } else {
             lappend ys [expr {$rail_height - 0.5}]
@@ -406,13 +411,15 @@ proc rail {y0 flip tap} {
 rail 0 0 psc
 rail $height 1 nsc
 
-# one well over both PMOS rows and both ties
-# The cascode row lies more than 20 um from the top tie (LU.a), so a second tie runs under it,
-# fed from the dummy columns.
+# one well over both PMOS rows, and inner ties
+# The cascode and input rows lie more than 20 um from the rails (LU.a, LU.b), so a well tie runs
+# under the cascode row and a substrate tie under the input row, both fed from the dummy columns.
 rect nwell 0 $well_bottom $width $height
-rect nsd 0.43 [expr {$well_tap_y - 0.22}] [expr {$width - 0.43}] [expr {$well_tap_y + 0.22}]
-rect nsc 0.5 [expr {$well_tap_y - 0.15}] [expr {$width - 0.5}] [expr {$well_tap_y + 0.15}]
-rect m1 0.45 [expr {$well_tap_y - 0.2}] [expr {$width - 0.45}] [expr {$well_tap_y + 0.2}]
+foreach {tap_y diffusion contact} [list $well_tap_y nsd nsc $substrate_tap_y psd psc] {
+    rect $diffusion 0.43 [expr {$tap_y - 0.22}] [expr {$width - 0.43}] [expr {$tap_y + 0.22}]
+    rect $contact 0.5 [expr {$tap_y - 0.15}] [expr {$width - 0.5}] [expr {$tap_y + 0.15}]
+    rect m1 0.45 [expr {$tap_y - 0.2}] [expr {$width - 0.45}] [expr {$tap_y + 0.2}]
+}
 
 # ports, labelled on metal in the top cell, in the schematic's order
 set port_at [dict create \
