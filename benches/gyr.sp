@@ -1,0 +1,127 @@
+* gm_gyr in the node 1 to node L position, with the loads of node L, codes 1 and 5
+.include build/xschem/bias.spice
+.include build/xschem/gm_term.spice
+.include build/xschem/rcomp.spice
+.include build/syn/lempf_ctrl.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vref vddref 0 1.5
+vmid mid 0 0.6
+
+* code and pd through kit inverters, code 1 to start with
+xcode0 code0 code0_b vdd 0 sg13g2_inv_1
+xcode1 code1 code1_b vdd 0 sg13g2_inv_1
+xcode2 code2 code2_b vdd 0 sg13g2_inv_1
+xpd pd pd_b vdd 0 sg13g2_inv_1
+vcode0 code0_b 0 0
+vcode1 code1_b 0 {vdd}
+vcode2 code2_b 0 {vdd}
+vpd pd_b 0 {vdd}
+.nodeset v(code0)={vdd} v(code1)=0 v(code2)=0 v(pd)=0
+
+* reference, 50 uA through the bench's PMOS cascode mirror
+iref0 rd 0 50u
+xr1 rg rg vddref vddref sg13_lv_pmos w=4u l=1u ng=1
+xr2 rd rd rg vddref sg13_lv_pmos w=4u l=0.5u ng=1
+xr3 rm rg vddref vddref sg13_lv_pmos w=4u l=1u ng=1
+xr4 iref rd rm vddref sg13_lv_pmos w=4u l=0.5u ng=1
+
+* control and bias, clamps on the bench's nodes 1, L and 3
+xctrl code0 code1 code2 pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b vdd 0 lempf_ctrl
+xbias vdd 0 iref pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b
++ vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn irc
++ n1p n1n nlp nln n3p n3n bias
+xrcomp irc b1p b1n blp bln b3p b3n 0 rcomp
+
+* device under test, node 1 into node L as xg1l in the filter
+xdut vdd 0 n1p n1n nln nlp vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+
+* the other gyrator cells on node L
+xg3l vdd 0 n3p n3n nlp nln vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+xgl1 vdd 0 nlp nln n1p n1n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+xgl3 vdd 0 nlp nln n3n n3p vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+
+* terminations, which with the gyrator sinks set every common mode as in the filter
+xt1 vdd 0 n1p n1n n1p n1n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
+xt3 vdd 0 n3p n3n n3p n3n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
+
+* ladder capacitors and wire loads of the top level
+xc1p n1p b1p cap_cmim w=54.7u l=54.7u
+xc1n n1n b1n cap_cmim w=54.7u l=54.7u
+xclp nlp blp cap_cmim w=52.7u l=52.7u
+xcln nln bln cap_cmim w=52.7u l=52.7u
+xc3p n3p b3p cap_cmim w=54.7u l=54.7u
+xc3n n3n b3n cap_cmim w=54.7u l=54.7u
+xc2p n1p n3p cap_cmim w=17u l=17u
+xc2n n1n n3n cap_cmim w=17u l=17u
+xw1p n1p 0 cparasitic c=40f
+xw1n n1n 0 cparasitic c=40f
+xwlp nlp 0 cparasitic c=40f
+xwln nln 0 cparasitic c=40f
+xw3p n3p 0 cparasitic c=50f
+xw3n n3n 0 cparasitic c=50f
+
+* source, 50 kOhm and 100 fF a side
+iinp 0 n1p dc 0 ac 0.5
+iinn 0 n1n dc 0 ac -0.5
+xsrp n1p mid 0 rppd w=0.5u l=96u
+xsrn n1n mid 0 rppd w=0.5u l=96u
+xscp n1p 0 cap_cmim w=8.2u l=8.2u
+xscn n1n 0 cap_cmim w=8.2u l=8.2u
+
+* differential shorts, which leave every common mode where the cells put it
+* vnode3 stays in to open the loops through xg3l and xgl3. vshort holds node L
+* for the short-circuit current and drives it for the conductance. rshort is
+* open for the transconductance and shorts the input for the conductance.
+vnode3 n3p n3n 0
+vshort nlp nln dc 0 ac 0
+rshort n1p n1n 1e12
+
+.control
+set num_threads=1
+
+* common modes, code 1
+op
+let n1_cm_mv = 1000*(v(n1p) + v(n1n))/2
+let l_cm_mv = 1000*(v(nlp) + v(nln))/2
+print n1_cm_mv l_cm_mv
+
+* transconductance, code 1
+* The current in vshort over the differential voltage at the input pins. ngspice
+* returns one point for lin 2, so lin 3 is run (1, 125.5 and 250 MHz).
+ac lin 3 1meg 250meg
+let y1 = i(vshort)/(v(n1p) - v(n1n))
+
+* node L conductance, code 1
+* The real part of the current drawn from vshort at 100 kHz, with the input shorted.
+alter rshort = 1e-3
+alter iinp acmag = 0
+alter iinn acmag = 0
+alter vshort acmag = 1
+ac lin 1 100k 100k
+let g1 = -real(i(vshort))
+
+* transconductance, code 5
+alter rshort = 1e12
+alter iinp acmag = 0.5
+alter iinn acmag = 0.5
+alter iinn acphase = 180
+alter vshort acmag = 0
+alter vcode2 dc = 0
+ac lin 3 1meg 250meg
+let y5 = i(vshort)/(v(n1p) - v(n1n))
+
+* figures
+* Excess phase is the lag at 250 MHz against the 1 MHz value, which removes the
+* cell's inversion. The conductance is in units of the code 1 transconductance.
+let y1 = ac1.y1
+let g1 = ac2.g1
+let gm1_ms = 1000*mag(y1[0])
+let gm_ratio5 = mag(y5[0])/mag(y1[0])
+let phase_c1_deg = -180/pi*ph(y1[2]/y1[0])
+let phase_c5_deg = -180/pi*ph(y5[2]/y5[0])
+let go_l_rel = g1/mag(y1[0])
+print gm1_ms gm_ratio5 phase_c1_deg phase_c5_deg go_l_rel
+.endc
+.end
