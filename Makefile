@@ -16,7 +16,7 @@ deps:
 netlists: $(CELLS:%=build/xschem/%.spice)
 
 # xschem comments out the top cell's .subckt line, its continuations and .ends, so they are restored for the top level
-build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*_unit.sch)
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*_*.sch)
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
@@ -66,8 +66,9 @@ layout: build/xschem/gm_gyr.spice
 test: deps
 	python3 -m pytest -q tests
 
-check: all test noise
+check: all test noise layout
 	signoff run $(CONFIG)
+	signoff run signoff/gm_gyr.toml
 
 clean:
 	rm -rf build
