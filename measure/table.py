@@ -67,7 +67,7 @@ def read_show(path):
             continue
 
         # model header, then a block of devices in columns
-        if words[0].endswith(":") and words[0] != "model:":
+        if words[0].endswith(":"):
             mos = words[0].upper().startswith("PSP")
             names = None
             continue
