@@ -14,6 +14,11 @@ from measure.table import MeasureError, read_table  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAILED = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small)", re.I | re.M)
+STATE = re.compile(r"^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)\s*$", re.M)
+CODES = (1, 5)
+
+# the includes of the bench are relative to the project's root, so they are made absolute
+BODY = re.sub(r"(?m)^\.include (?!/)", f".include {ROOT}/", (ROOT / "benches/mc.spice").read_text())
 
 
 def nominal_header(text):
@@ -24,38 +29,61 @@ def nominal_header(text):
     return plain
 
 
-def simulate(folder, name, header):
-    deck = folder / f"{name}.sp"
-    run = folder / name
-    run.mkdir(exist_ok=True)
-    body = (ROOT / "benches/mc.spice").read_text()
+def nodesets(state):
+    """The end state of the settling pass as .nodeset lines, device-internal nodes left out."""
+    text = state.read_text()
+    values = STATE.findall(text)
+    if not values:
+        raise MeasureError(f"{state} holds no node voltage")
+    lines = []
+    for node, value in values:
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{state}: node {node} reads {value}") from None
+        if number != number:
+            raise MeasureError(f"{state}: node {node} is not a number")
+        lines.append(f".nodeset v({node})={value}")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(run, name, header, code, settle, kick, extra=""):
+    deck = run / f"{name}.sp"
     deck.write_text(f"* lempf mismatch bench, {name}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-                    f".include {STDCELLS}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True)
+                    f".include {STDCELLS}\n.param code={code} settle={settle} kick={kick}\n{extra}"
+                    f"{BODY}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    (run / f"{name}.log").write_text(log)
     if done.returncode != 0 or FAILED.search(log):
-        raise MeasureError(f"ngspice failed on the {name} run, see {folder / name}.log")
+        raise MeasureError(f"ngspice failed on the {name} run, see {run / name}.log")
+
+
+def run_code(folder, label, header, code, kick):
+    """Wake from power-down into the code, then the operating point from that state, ac and kicks."""
+    run = folder / f"{label}{code}"
+    run.mkdir(exist_ok=True)
+    simulate(run, "settle", header, code, 1, 0)
+    simulate(run, "ac", header, code, 0, kick, nodesets(run / "state.txt"))
     return run
 
 
-def cutoff(run, code):
-    return measure.ac(*read_table(run / f"ac{code}.txt", ["frequency", "gain_db"]))["fc_mhz"]
+def cutoff(run):
+    return measure.ac(*read_table(run / "ac.txt", ["frequency", "gain_db"]))["fc_mhz"]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     sample_header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    (folder / "nominal_header.spice").write_text(nominal_header(sample_header))
-    nominal = simulate(folder, "nominal", (folder / "nominal_header.spice").read_text())
-    sample = simulate(folder, "sample", sample_header)
+    plain_header = nominal_header(sample_header)
 
     figures = {}
-    for code in (1, 5):
-        figures.update(measure.deviation(cutoff(nominal, code), cutoff(sample, code), f"fc{code}_dev_pct"))
     kicks = []
-    for code in (1, 5):
-        time, *columns = read_table(sample / f"kick{code}.txt", ["time", "v1d", "vld", "v3d"])
+    for code in CODES:
+        nominal = run_code(folder, "nominal", plain_header, code, 0)
+        sample = run_code(folder, "sample", sample_header, code, 1)
+        figures.update(measure.deviation(cutoff(nominal), cutoff(sample), f"fc{code}_dev_pct"))
+        time, *columns = read_table(sample / "kick.txt", ["time", "v1d", "vld", "v3d"])
         kicks.append(measure.latch(time, dict(zip(["v1d", "vld", "v3d"], columns)), 4e-9, 0.01))
     figures["latched"] = sum(kick["latched"] for kick in kicks)
     figures["latch_shift_mv"] = max(kick["latch_shift_mv"] for kick in kicks)

@@ -1,48 +1,50 @@
-* lempf mismatch sample: ac at codes 1 and 5, and one kick per code
+* lempf mismatch bench at the code and pass set by the including deck
 .include spice/lempf.spice
 .include build/syn/lempf_ctrl.spice
 .include benches/fixture.spice
+.csparam settle={settle}
+.csparam kick={kick}
 vdd vdd 0 {vdd}
-.param code=1
 .include benches/code.spice
-vpd pd_b 0 {vdd}
-.nodeset v(pd)=0
 iinp 0 inp dc 0 ac 0.5
 iinn 0 inn dc 0 ac -0.5
 
+* power-down until 20 ns in the settling pass, awake from the start in the other
+vpd pd_b 0 pwl(0 {vdd*(1-settle)} 20n {vdd*(1-settle)} 20.05n {vdd})
+.nodeset v(pd)={vdd*settle}
+
 * differential kick at 5 ns and common-mode kick at 30 ns into every node
-ikdp 0 xdut.nlp pulse(0 50u 5n 0.2n 0.2n 5n 1)
-ikdn 0 xdut.nln pulse(0 -50u 5n 0.2n 0.2n 5n 1)
-ik1p 0 inp pulse(0 50u 5n 0.2n 0.2n 5n 1)
-ik1n 0 inn pulse(0 -50u 5n 0.2n 0.2n 5n 1)
-ik3p 0 xdut.n3p pulse(0 50u 5n 0.2n 0.2n 5n 1)
-ik3n 0 xdut.n3n pulse(0 -50u 5n 0.2n 0.2n 5n 1)
-ikcp 0 xdut.nlp pulse(0 50u 30n 0.2n 0.2n 5n 1)
-ikcn 0 xdut.nln pulse(0 50u 30n 0.2n 0.2n 5n 1)
+ikdp 0 xdut.nlp pulse(0 {50u*kick} 5n 0.2n 0.2n 5n 1)
+ikdn 0 xdut.nln pulse(0 {-50u*kick} 5n 0.2n 0.2n 5n 1)
+ik1p 0 inp pulse(0 {50u*kick} 5n 0.2n 0.2n 5n 1)
+ik1n 0 inn pulse(0 {-50u*kick} 5n 0.2n 0.2n 5n 1)
+ik3p 0 xdut.n3p pulse(0 {50u*kick} 5n 0.2n 0.2n 5n 1)
+ik3n 0 xdut.n3n pulse(0 {-50u*kick} 5n 0.2n 0.2n 5n 1)
+ikcp 0 xdut.nlp pulse(0 {50u*kick} 30n 0.2n 0.2n 5n 1)
+ikcn 0 xdut.nln pulse(0 {50u*kick} 30n 0.2n 0.2n 5n 1)
 
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 50 1meg 10g
-let gain_db = db(i(vsensep) - i(vsensen))
-wrdata ac1.txt gain_db
-save inp inn xdut.nlp xdut.nln xdut.n3p xdut.n3n
-tran 0.1n 100n
-let v1d = v(inp) - v(inn)
-let vld = v(xdut.nlp) - v(xdut.nln)
-let v3d = v(xdut.n3p) - v(xdut.n3n)
-wrdata kick1.txt v1d vld v3d
 
-* code 5: a source at 0 V sets its bit, since the code pins are driven through inverters
-alter vcode2 dc = 0
-save all
-ac dec 50 1meg 10g
-let gain_db = db(i(vsensep) - i(vsensen))
-wrdata ac5.txt gain_db
-save inp inn xdut.nlp xdut.nln xdut.n3p xdut.n3n
-tran 0.1n 100n
-let v1d = v(inp) - v(inn)
-let vld = v(xdut.nlp) - v(xdut.nln)
-let v3d = v(xdut.n3p) - v(xdut.n3n)
-wrdata kick5.txt v1d vld v3d
+if settle > 0
+  * wake from power-down into the code; its end state seeds the other pass.
+  * trap at 1 ns, because gear at 1 ns and trap at 2 ns lose sample 13 where the fast charge ends
+  option method=trap
+  save outp outn
+  tran 1n 500n
+  wrnodev state.txt
+else
+  ac dec 50 1meg 10g
+  let gain_db = db(i(vsensep) - i(vsensen))
+  wrdata ac.txt gain_db
+  if kick > 0
+    save inp inn xdut.nlp xdut.nln xdut.n3p xdut.n3n
+    tran 0.1n 100n
+    let v1d = v(inp) - v(inn)
+    let vld = v(xdut.nlp) - v(xdut.nln)
+    let v3d = v(xdut.n3p) - v(xdut.n3n)
+    wrdata kick.txt v1d vld v3d
+  end
+end
 .endc
