@@ -5,27 +5,24 @@
 .include build/syn/lempf_ctrl.spice
 
 * supplies
+.csparam level={vdd}
 vdd vdd 0 {vdd}
-vref vddref 0 1.5
+vref vddref 0 1.8
 vmid mid 0 0.6
 
-* code and pd through kit inverters, code 1 to start with
-xcode0 code0 code0_b vdd 0 sg13g2_inv_1
-xcode1 code1 code1_b vdd 0 sg13g2_inv_1
-xcode2 code2 code2_b vdd 0 sg13g2_inv_1
-xpd pd pd_b vdd 0 sg13g2_inv_1
-vcode0 code0_b 0 0
-vcode1 code1_b 0 {vdd}
-vcode2 code2_b 0 {vdd}
-vpd pd_b 0 {vdd}
-.nodeset v(code0)={vdd} v(code1)=0 v(code2)=0 v(pd)=0
+* code and pd pins straight from sources, code 1 to start with, so that the code change
+* needs no .nodeset on the pins, whose hints would go stale at code 5
+vcode0 code0 0 {vdd}
+vcode1 code1 0 0
+vcode2 code2 0 0
+vpd pd 0 0
 
-* reference, 50 uA through the bench's PMOS cascode mirror
+* reference, 50 uA through the PMOS cascode mirror of the filter's fixture
 iref0 rd 0 50u
-xr1 rg rg vddref vddref sg13_lv_pmos w=4u l=1u ng=1
-xr2 rd rd rg vddref sg13_lv_pmos w=4u l=0.5u ng=1
-xr3 rm rg vddref vddref sg13_lv_pmos w=4u l=1u ng=1
-xr4 iref rd rm vddref sg13_lv_pmos w=4u l=0.5u ng=1
+xr1 rg rg vddref vddref sg13_lv_pmos w=40u l=1u ng=4
+xr2 rd rd rg vddref sg13_lv_pmos w=40u l=0.5u ng=4
+xr3 rm rg vddref vddref sg13_lv_pmos w=40u l=1u ng=4
+xr4 iref rd rm vddref sg13_lv_pmos w=40u l=0.5u ng=4
 
 * control and bias, clamps on the bench's nodes 1, L and 3
 xctrl code0 code1 code2 pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b vdd 0 lempf_ctrl
@@ -55,12 +52,12 @@ xc3p n3p b3p cap_cmim w=54.7u l=54.7u
 xc3n n3n b3n cap_cmim w=54.7u l=54.7u
 xc2p n1p n3p cap_cmim w=17u l=17u
 xc2n n1n n3n cap_cmim w=17u l=17u
-xw1p n1p 0 cparasitic c=40f
-xw1n n1n 0 cparasitic c=40f
-xwlp nlp 0 cparasitic c=40f
-xwln nln 0 cparasitic c=40f
-xw3p n3p 0 cparasitic c=50f
-xw3n n3n 0 cparasitic c=50f
+xw1p n1p 0 cparasitic c=20f
+xw1n n1n 0 cparasitic c=20f
+xwlp nlp 0 cparasitic c=20f
+xwln nln 0 cparasitic c=20f
+xw3p n3p 0 cparasitic c=30f
+xw3n n3n 0 cparasitic c=30f
 
 * source, 50 kOhm and 100 fF a side
 iinp 0 n1p dc 0 ac 0.5
@@ -80,6 +77,8 @@ rshort n1p n1n 1e12
 
 .control
 set num_threads=1
+let supply = level
+set supply = "$&supply"
 
 * common modes, code 1
 op
@@ -108,7 +107,7 @@ alter iinp acmag = 0.5
 alter iinn acmag = 0.5
 alter iinn acphase = 180
 alter vshort acmag = 0
-alter vcode2 dc = 0
+alter vcode2 dc = $supply
 ac lin 3 1meg 250meg
 let y5 = i(vshort)/(v(n1p) - v(n1n))
 
