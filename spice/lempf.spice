@@ -31,13 +31,14 @@ xc3n n3n b3n cap_cmim w=54.7u l=54.7u
 xc2p inp n3p cap_cmim w=17u l=17u
 xc2n inn n3n cap_cmim w=17u l=17u
 
-* estimated wire loads
-xw1p inp vss cparasitic c=40f
-xw1n inn vss cparasitic c=40f
-xwlp nlp vss cparasitic c=40f
-xwln nln vss cparasitic c=40f
-xw3p n3p vss cparasitic c=50f
-xw3n n3n vss cparasitic c=50f
+* estimated wire loads between the blocks, about 150 um of track at 0.13 fF/um a node; the
+* gyrator's own wiring comes from its extracted layout, node 3 also reaches the output cells
+xw1p inp vss cparasitic c=20f
+xw1n inn vss cparasitic c=20f
+xwlp nlp vss cparasitic c=20f
+xwln nln vss cparasitic c=20f
+xw3p n3p vss cparasitic c=30f
+xw3n n3n vss cparasitic c=30f
 xwop outp vss cparasitic c=30f
 xwon outn vss cparasitic c=30f
 
