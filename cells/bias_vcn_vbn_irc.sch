@@ -1,0 +1,93 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vcn, vbn and irc} -100 -320 0 0 0.3 0.3 {}
+C {ipin.sym} -100 -180 0 0 {name=p1 lab=pgate}
+C {ipin.sym} 300 -180 0 0 {name=p2 lab=vbp}
+C {ipin.sym} 300 -90 0 0 {name=p3 lab=vcp}
+C {ipin.sym} -100 -280 0 0 {name=p4 lab=pd}
+C {iopin.sym} -60 -240 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -60 190 0 0 {name=p6 lab=vss}
+C {opin.sym} -100 -30 0 0 {name=p7 lab=vcn}
+C {opin.sym} 1000 -30 0 1 {name=p8 lab=vbn}
+C {opin.sym} 1120 20 0 1 {name=p9 lab=irc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=M1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=vdd}
+T {25 uA, low Vdsat for the small headroom} 60 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.35u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 120 0 1 {name=l2 lab=vss}
+T {weak diode, short L tracks the filter node} -330 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 120 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 120 0 1 {name=l3 lab=vss}
+T {vcn off} 180 170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 120 0 0 {name=l4 lab=pd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=M4 l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 1 {name=l5 lab=vdd}
+T {two Mps fingers, 50 uA} 460 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -90 0 0 {name=M5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -90 0 1 {name=l6 lab=vdd}
+T {Mpc at its unit density} 460 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 30 0 0 {name=M6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
+T {term sink cascode at its unit density,} 520 0 0 0 0.15 0.15 {}
+T {so the replica sink sees the unit drain voltage} 520 15 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 120 0 1 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 120 0 0 {name=l8 lab=vss}
+T {one Msn finger, half the Mps density} 520 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 120 0 1 {name=l9 lab=vss}
+T {vbn off} 960 90 0 0 0.15 0.15 {}
+C {lab_pin.sym} 880 120 0 0 {name=l10 lab=pd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -180 0 0 {name=M9 l=0.3u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -180 0 1 {name=l11 lab=vdd}
+T {20 uA at the Mps density} 1160 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -90 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -90 0 1 {name=l12 lab=vdd}
+T {Mpc density, output up to 0.7 V} 1160 -120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 -180 0 0 {name=l13 lab=vbp}
+C {lab_pin.sym} 1080 -90 0 0 {name=l14 lab=vcp}
+C {lab_wire.sym} 420 -150 0 0 {name=l15 lab=vbn_fold}
+C {lab_wire.sym} 420 60 0 0 {name=l16 lab=vbn_src}
+C {lab_wire.sym} 1120 -150 0 0 {name=l17 lab=irc_fold}
+N -100 -180 -20 -180 {}
+N 20 -150 20 -30 {}
+N 20 -30 20 30 {}
+N 20 30 20 60 {}
+N 20 60 20 90 {}
+N -100 -30 20 -30 {}
+N -20 120 -20 60 {}
+N -20 60 20 60 {}
+N 160 90 160 60 {}
+N 160 60 20 60 {}
+N 300 -180 380 -180 {}
+N 300 -90 380 -90 {}
+N 20 30 380 30 {}
+N 420 -150 420 -120 {}
+N 420 -60 420 -30 {}
+N 420 -30 420 0 {}
+N 420 60 420 90 {}
+N 460 120 500 120 {}
+N 500 120 500 -30 {}
+N 420 -30 500 -30 {}
+N 500 -30 920 -30 {}
+N 920 90 920 -30 {}
+N 920 -30 1000 -30 {}
+N 1120 -150 1120 -120 {}
+N 1120 -60 1120 20 {}
+N 20 -210 20 -240 {}
+N 420 -210 420 -240 {}
+N 1120 -210 1120 -240 {}
+N -60 -240 20 -240 {}
+N 20 -240 420 -240 {}
+N 420 -240 1120 -240 {}
+N 20 150 20 190 {}
+N 160 150 160 190 {}
+N 420 150 420 190 {}
+N 920 150 920 190 {}
+N -60 190 20 190 {}
+N 20 190 160 190 {}
+N 160 190 420 190 {}
+N 420 190 920 190 {}
