@@ -180,56 +180,56 @@ C {lab_pin.sym} 2080 670 0 1 {name=l118 lab=timer}
 T {pulse timer} 2400 300 0 0 0.3 0.3 {}
 T {the timer stays on this sheet, because ngspice show cuts device names at 21 characters} 2400 340 0 0 0.15 0.15 {}
 T {and one level further down the two nmos of the nor gate would print the same name} 2400 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 400 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 400 0 1 {name=l119 lab=vdd}
-T {long L for low leakage in power-down} 2620 370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 620 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {with C1 sets the pulse, about 45 ns at tt} 2610 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2580 490 0 0 {name=R1 w=0.5e-6 l=85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {1 pF} 2610 610 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2580 620 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2700 620 0 1 {name=l120 lab=vss}
-T {holds the timer in power-down} 2740 650 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2540 400 0 0 {name=l121 lab=pd}
-C {lab_pin.sym} 2660 620 0 0 {name=l122 lab=pd}
-C {lab_pin.sym} 2580 350 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 2500 560 0 0 {name=l124 lab=timer}
-C {lab_pin.sym} 2580 680 0 0 {name=l125 lab=vss}
-C {lab_pin.sym} 2700 680 0 1 {name=l126 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2820 560 0 0 {name=xt1 VDD=vdd VSS=vss prefix=sg13g2_}
-T {threshold about vdd/2} 2790 510 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2940 560 0 0 {name=xt2 VDD=vdd VSS=vss prefix=sg13g2_}
-T {sharpens the slow edge} 2910 510 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 3080 580 0 0 {name=xt3 VDD=vdd VSS=vss prefix=sg13g2_}
-T {no pulse in power-down} 3050 530 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 3240 580 0 0 {name=xt4 VDD=vdd VSS=vss prefix=sg13g2_}
-T {buffer} 3210 530 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 3360 580 0 0 {name=xt5 VDD=vdd VSS=vss prefix=sg13g2_}
-T {drives the n switches} 3330 530 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 3500 580 0 0 {name=xt6 VDD=vdd VSS=vss prefix=sg13g2_}
-T {drives the p switches} 3470 530 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3020 600 0 0 {name=l127 lab=pd}
-C {lab_pin.sym} 3420 640 0 1 {name=l128 lab=fast}
-C {lab_pin.sym} 3540 580 0 1 {name=l129 lab=fast_b}
-C {lab_wire.sym} 2580 430 0 0 {name=l130 lab=timer_top}
-C {lab_wire.sym} 2900 560 0 0 {name=l131 lab=timer_b}
-C {lab_wire.sym} 3020 560 0 0 {name=l132 lab=timer_hi}
-C {lab_wire.sym} 3200 580 0 0 {name=l133 lab=fast_n}
-C {lab_wire.sym} 3320 580 0 0 {name=l134 lab=fast_bb}
-N 2580 370 2580 350 {}
-N 2580 430 2580 460 {}
-N 2580 520 2580 560 {}
-N 2580 560 2580 590 {}
-N 2500 560 2580 560 {}
-N 2580 560 2700 560 {}
-N 2700 560 2700 590 {}
-N 2580 650 2580 680 {}
-N 2700 650 2700 680 {}
-N 2700 560 2780 560 {}
-N 2860 560 2900 560 {}
-N 2980 560 3020 560 {}
-N 3140 580 3200 580 {}
-N 3280 580 3320 580 {}
-N 3400 580 3420 580 {}
-N 3420 580 3460 580 {}
-N 3420 580 3420 640 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 460 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 460 0 1 {name=l119 lab=vdd}
+T {long L for low leakage in power-down} 2620 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 680 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {with C1 sets the pulse, about 45 ns at tt} 2610 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2580 550 0 0 {name=R1 w=0.5e-6 l=85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1 pF} 2610 670 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2580 680 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 680 0 1 {name=l120 lab=vss}
+T {holds the timer in power-down} 2740 710 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2540 460 0 0 {name=l121 lab=pd}
+C {lab_pin.sym} 2660 680 0 0 {name=l122 lab=pd}
+C {lab_pin.sym} 2580 410 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 2500 620 0 0 {name=l124 lab=timer}
+C {lab_pin.sym} 2580 740 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 2700 740 0 1 {name=l126 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2820 620 0 0 {name=xt1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {threshold about vdd/2} 2790 570 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2940 620 0 0 {name=xt2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {sharpens the slow edge} 2910 570 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 3080 640 0 0 {name=xt3 VDD=vdd VSS=vss prefix=sg13g2_}
+T {no pulse in power-down} 3050 590 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 3240 640 0 0 {name=xt4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {buffer} 3210 590 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 3360 640 0 0 {name=xt5 VDD=vdd VSS=vss prefix=sg13g2_}
+T {drives the n switches} 3330 590 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 3500 640 0 0 {name=xt6 VDD=vdd VSS=vss prefix=sg13g2_}
+T {drives the p switches} 3470 590 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3020 660 0 0 {name=l127 lab=pd}
+C {lab_pin.sym} 3420 700 0 1 {name=l128 lab=fast}
+C {lab_pin.sym} 3540 640 0 1 {name=l129 lab=fast_b}
+C {lab_wire.sym} 2580 490 0 0 {name=l130 lab=timer_top}
+C {lab_wire.sym} 2900 620 0 0 {name=l131 lab=timer_b}
+C {lab_wire.sym} 3020 620 0 0 {name=l132 lab=timer_hi}
+C {lab_wire.sym} 3200 640 0 0 {name=l133 lab=fast_n}
+C {lab_wire.sym} 3320 640 0 0 {name=l134 lab=fast_bb}
+N 2580 430 2580 410 {}
+N 2580 490 2580 520 {}
+N 2580 580 2580 620 {}
+N 2580 620 2580 650 {}
+N 2500 620 2580 620 {}
+N 2580 620 2700 620 {}
+N 2700 620 2700 650 {}
+N 2580 710 2580 740 {}
+N 2700 710 2700 740 {}
+N 2700 620 2780 620 {}
+N 2860 620 2900 620 {}
+N 2980 620 3020 620 {}
+N 3140 640 3200 640 {}
+N 3280 640 3320 640 {}
+N 3400 640 3420 640 {}
+N 3420 640 3460 640 {}
+N 3420 640 3420 700 {}
