@@ -44,14 +44,14 @@ xt1 vdd 0 n1p n1n n1p n1n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1
 xt3 vdd 0 n3p n3n n3p n3n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
 
 * ladder capacitors and wire loads of the top level
-xc1p n1p b1p cap_cmim w=54.7u l=54.7u
-xc1n n1n b1n cap_cmim w=54.7u l=54.7u
-xclp nlp blp cap_cmim w=52.7u l=52.7u
-xcln nln bln cap_cmim w=52.7u l=52.7u
-xc3p n3p b3p cap_cmim w=54.7u l=54.7u
-xc3n n3n b3n cap_cmim w=54.7u l=54.7u
-xc2p n1p n3p cap_cmim w=17u l=17u
-xc2n n1n n3n cap_cmim w=17u l=17u
+xc1p n1p b1p cap_cmim w=53.8u l=53.8u
+xc1n n1n b1n cap_cmim w=53.8u l=53.8u
+xclp nlp blp cap_cmim w=51.85u l=51.85u
+xcln nln bln cap_cmim w=51.85u l=51.85u
+xc3p n3p b3p cap_cmim w=53.8u l=53.8u
+xc3n n3n b3n cap_cmim w=53.8u l=53.8u
+xc2p n1p n3p cap_cmim w=16.75u l=16.75u
+xc2n n1n n3n cap_cmim w=16.75u l=16.75u
 xw1p n1p 0 cparasitic c=20f
 xw1n n1n 0 cparasitic c=20f
 xwlp nlp 0 cparasitic c=20f

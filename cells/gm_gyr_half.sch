@@ -42,8 +42,8 @@ C {lab_pin.sym} 220 -130 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=vcn}
 C {lab_pin.sym} 220 -70 0 0 {name=l23 lab=xp}
 C {lab_pin.sym} 220 -100 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M7 l=0.25u w=5.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cross half, 2.5% above the diode half to cancel the output conductance} 240 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M7 l=0.25u w=5.435u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross half, 1.8% above the diode half, which leaves node L slightly lossy} 240 -20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -30 0 0 {name=l25 lab=xp}
 C {lab_pin.sym} 180 0 0 0 {name=l26 lab=outn}
 C {lab_pin.sym} 220 30 0 0 {name=l27 lab=vss}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 720 -130 0 0 {name=l49 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l50 lab=vcn}
 C {lab_pin.sym} 720 -70 0 0 {name=l51 lab=xn}
 C {lab_pin.sym} 720 -100 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M14 l=0.25u w=5.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M14 l=0.25u w=5.435u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l53 lab=xn}
 C {lab_pin.sym} 680 0 0 0 {name=l54 lab=outp}
 C {lab_pin.sym} 720 30 0 0 {name=l55 lab=vss}

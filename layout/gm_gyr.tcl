@@ -6,7 +6,7 @@ set devices {
     dcas    nmos 7.8  0.13 2
     diode   nmos 5.34 0.25 1
     xcas    nmos 7.8  0.13 2
-    cross   nmos 5.48 0.25 1
+    cross   nmos 5.435 0.25 1
 }
 
 # column order of the half-units (units 1..5 as A..E), and side order within each column

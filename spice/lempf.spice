@@ -21,15 +21,16 @@ xt3 vdd vss n3p n3n n3p n3n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vc
 xo1 vdd vss n3p n3n outp outn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
 xo2 vdd vss n3p n3n outp outn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
 
-* ladder capacitors, bottom plates of C1, CL and C3 on the compensation resistors
-xc1p inp b1p cap_cmim w=54.7u l=54.7u
-xc1n inn b1n cap_cmim w=54.7u l=54.7u
-xclp nlp blp cap_cmim w=52.7u l=52.7u
-xcln nln bln cap_cmim w=52.7u l=52.7u
-xc3p n3p b3p cap_cmim w=54.7u l=54.7u
-xc3n n3n b3n cap_cmim w=54.7u l=54.7u
-xc2p inp n3p cap_cmim w=17u l=17u
-xc2n inn n3n cap_cmim w=17u l=17u
+* ladder capacitors for 50 MHz at tt with the extracted gm_gyr in place, bottom plates
+* of C1, CL and C3 on the compensation resistors
+xc1p inp b1p cap_cmim w=53.8u l=53.8u
+xc1n inn b1n cap_cmim w=53.8u l=53.8u
+xclp nlp blp cap_cmim w=51.85u l=51.85u
+xcln nln bln cap_cmim w=51.85u l=51.85u
+xc3p n3p b3p cap_cmim w=53.8u l=53.8u
+xc3n n3n b3n cap_cmim w=53.8u l=53.8u
+xc2p inp n3p cap_cmim w=16.75u l=16.75u
+xc2n inn n3n cap_cmim w=16.75u l=16.75u
 
 * estimated wire loads between the blocks, about 150 um of track at 0.13 fF/um a node; the
 * gyrator's own wiring comes from its extracted layout, node 3 also reaches the output cells
