@@ -14,6 +14,7 @@ from measure.table import MeasureError, read_table  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAILED = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small)", re.I | re.M)
+STEP_LOST = re.compile(r"timestep too small", re.I)
 STATE = re.compile(r"^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)\s*$", re.M)
 CODES = (1, 5)
 
@@ -47,10 +48,10 @@ def nodesets(state):
     return "\n".join(lines) + "\n"
 
 
-def simulate(run, name, header, code, settle, kick, extra=""):
+def simulate(run, name, header, code, settle, kick, extra="", maxstep=1e-9):
     deck = run / f"{name}.sp"
     deck.write_text(f"* lempf mismatch bench, {name}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-                    f".include {STDCELLS}\n.param code={code} settle={settle} kick={kick}\n{extra}"
+                    f".include {STDCELLS}\n.param code={code} settle={settle} kick={kick} maxstep={maxstep}\n{extra}"
                     f"{BODY}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -59,11 +60,27 @@ def simulate(run, name, header, code, settle, kick, extra=""):
         raise MeasureError(f"ngspice failed on the {name} run, see {run / name}.log")
 
 
+def settle(run, header, code):
+    """The wake-up transient, once more at a fifth of the step where the first stops.
+
+    About one run in six at the slow corner stops with 'timestep too small' about 50 ns
+    after pd falls, where the fast charge ends, and which runs stop changes with any
+    small change of the circuit. Seed 13 at code 5 runs through at 0.2 ns."""
+    try:
+        simulate(run, "settle", header, code, 1, 0)
+    except MeasureError:
+        if not STEP_LOST.search((run / "settle.log").read_text()):
+            raise
+        (run / "settle.log").rename(run / "settle_1ns.log")
+        print(f"note: {run.name}: the settling run lost its step at 1 ns and was repeated at 0.2 ns")
+        simulate(run, "settle", header, code, 1, 0, maxstep=0.2e-9)
+
+
 def run_code(folder, label, header, code, kick):
     """Wake from power-down into the code, then the operating point from that state, ac and kicks."""
     run = folder / f"{label}{code}"
     run.mkdir(exist_ok=True)
-    simulate(run, "settle", header, code, 1, 0)
+    settle(run, header, code)
     simulate(run, "ac", header, code, 0, kick, nodesets(run / "state.txt"))
     return run
 

@@ -4,6 +4,7 @@
 .include benches/fixture.spice
 .csparam settle={settle}
 .csparam kick={kick}
+.csparam maxstep={maxstep}
 vdd vdd 0 {vdd}
 .include benches/code.spice
 iinp 0 inp dc 0 ac 0.5
@@ -28,11 +29,12 @@ set wr_singlescale
 set wr_vecnames
 
 if settle > 0
-  * wake from power-down into the code; its end state seeds the other pass.
-  * trap at 1 ns, because gear at 1 ns and trap at 2 ns lose sample 13 where the fast charge ends
+  * wake from power-down into the code; its end state seeds the other pass
   option method=trap
+  let limit = maxstep
+  set limit = "$&limit"
   save outp outn
-  tran 1n 500n
+  tran 1n 500n 0 $limit
   wrnodev state.txt
 else
   ac dec 50 1meg 10g
