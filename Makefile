@@ -5,7 +5,7 @@ CELLS = gm_gyr gm_term rcomp bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all deps netlists logic sim corners mc wake noise test check clean layout
+.PHONY: all deps netlists logic sim corners crossings mc wake noise test check clean layout
 
 all: netlists logic
 
@@ -35,10 +35,58 @@ sim: deps all
 	$(SIM) thd --corner tt --at code=$(CODE)
 	$(SIM) noise --corner tt --at code=$(CODE)
 
-corners: all
-	for corner in slow fast; do \
-	  for bench in ac1 thd noise; do $(SIM) $$bench --corner $$corner --at code=$(CODE) || exit 1; done; \
-	done
+# corner cases: each process with its own passives at both supply ends and both temperature ends,
+# named CORNER-VDD-TEMP; every run has its own --out, because runs of one bench share a default folder
+CASES = $(foreach corner,slow fast,$(foreach vdd,1.08 1.32,$(foreach temp,0 85,$(corner)-$(vdd)-$(temp))))
+AC = $(if $(filter 5,$(CODE)),ac5,ac1)
+CORNER_SET = build/corners/code$(CODE)
+CORNER_RUNS = $(foreach case,$(CASES),$(foreach bench,$(AC) thd noise,$(CORNER_SET)/$(bench).$(case)))
+
+# crossings: fast at low supply, slow at high supply, and the passives of the other process
+# (slow_bcs and fast_wcs, which only the crossings configurations define), code 1
+CROSSINGS = fast-1.08-85 slow-1.32-0 slow_bcs-1.08-0 fast_wcs-1.32-85
+CROSSING_SET = build/corners/crossings
+FILTER_CROSSING_RUNS = $(foreach case,$(CROSSINGS),$(foreach bench,ac1 thd,$(CROSSING_SET)/$(bench).$(case)))
+GYR_CROSSING_RUNS = $(foreach case,$(CROSSINGS),$(CROSSING_SET)/gyr.$(case))
+CROSSING_RUNS = $(FILTER_CROSSING_RUNS) $(GYR_CROSSING_RUNS)
+CORNERS_DOC = python3 benches/corners.py write doc/corners.rst --corners $(CORNER_SET) --crossings $(CROSSING_SET)
+
+# one bench at one case, one ngspice thread; signoff sim exits 1 on a missed row as well,
+# so a run counts as failed unless its summary line holds every figure
+run_bench = $(firstword $(subst ., ,$(notdir $@)))
+run_case = $(subst -, ,$(patsubst $(run_bench).%,%,$(notdir $@)))
+case_run = status=0; signoff sim $(1) $(run_bench) --corner $(word 1,$(run_case)) --at vdd=$(word 2,$(run_case)) \
+	  --at temp=$(word 3,$(run_case)) $(2) -j 1 --out $@ > $@.log 2>&1 || status=$$?; \
+	python3 benches/corners.py check $@.log --status $$status
+
+corners: deps all
+	rm -rf $(CORNER_SET)
+	mkdir -p $(CORNER_SET)
+	python3 benches/corners.py record $(CORNER_SET) --start --code $(CODE) \
+	  --command 'make corners CODE=$(CODE)' --runs $(notdir $(CORNER_RUNS))
+	$(MAKE) --no-print-directory $(CORNER_RUNS)
+	python3 benches/corners.py record $(CORNER_SET) --end
+	$(CORNERS_DOC)
+
+$(CORNER_RUNS):
+	$(call case_run,$(CONFIG),--at code=$(CODE))
+
+crossings: deps all layout
+	rm -rf $(CROSSING_SET)
+	mkdir -p $(CROSSING_SET)
+	python3 benches/corners.py record $(CROSSING_SET) --start --code 1 \
+	  --command 'make crossings' --runs $(notdir $(CROSSING_RUNS))
+	$(MAKE) --no-print-directory $(CROSSING_RUNS)
+	python3 benches/corners.py record $(CROSSING_SET) --end
+	$(CORNERS_DOC)
+
+$(FILTER_CROSSING_RUNS):
+	$(call case_run,signoff/lempf_crossings.toml)
+
+$(GYR_CROSSING_RUNS):
+	$(call case_run,signoff/gm_gyr_crossings.toml)
+
+.PHONY: $(CORNER_RUNS) $(CROSSING_RUNS)
 
 mc: all
 	$(SIM) mc --corner slow --at vdd=$(VDD)
