@@ -60,7 +60,9 @@ The tests, which CI runs (build from source, pytest of the measurement code, the
 
     make check
 
-`make corners CODE=n` repeats the AC, THD and noise runs at the slow and fast corners, `make mc VDD=1.08` runs the mismatch bench at the slow, cold corner, and `make wake` runs the wake-up bench. Each run leaves its table in build/signoff/lempf.sim.BENCH/spec/table.md.
+`make mc VDD=1.08` runs the mismatch bench at the slow, cold corner, and `make wake` runs the wake-up bench. Each run leaves its table in build/signoff/lempf.sim.BENCH/spec/table.md.
+
+`make -j3 corners CODE=n` repeats the AC, THD and noise runs at ss and ff, each at 1.08 and 1.32 V and at 0 and 85 C, and `make -j3 crossings` runs ac1, thd and the gyr bench of the extracted gm_gyr at the crossings of process, supply, temperature and passives. Every run has its own folder in build/corners, and both targets rewrite doc/corners.rst from all runs there. Neither is part of CI.
 
 ## Tools
 
