@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ["signoff/lempf.toml", "signoff/gm_gyr.toml"]
+CROSSING_CONFIGS = ["signoff/lempf_crossings.toml", "signoff/gm_gyr_crossings.toml"]
 GENERATED = "doc/corners.rst"
 
 # figures in table order: (bench kind, name, label, decimals)
@@ -116,10 +117,18 @@ def misses(row, value):
     return row.get("min") is not None and value < row["min"] or row.get("max") is not None and value > row["max"]
 
 
-def case_label(config, corner, changes):
-    entry = next((entry for entry in config["corner"] if entry["name"] == corner), None)
-    if entry is None:
-        raise RunError(f"no corner {corner}")
+def corner_entry(corner):
+    """A corner of the sign-off configurations or of the crossings configurations, which must agree on it."""
+    entries = [entry for path in CONFIGS + CROSSING_CONFIGS for entry in load_config(path)["corner"] if entry["name"] == corner]
+    if not entries:
+        raise RunError(f"no configuration defines the corner {corner}")
+    if any(entry != entries[0] for entry in entries):
+        raise RunError(f"the configurations differ on the corner {corner}")
+    return entries[0]
+
+
+def case_label(corner, changes):
+    entry = corner_entry(corner)
     passives = entry.get("res", "typ") if entry.get("res", "typ") == entry.get("cap", "typ") else f"{entry.get('res', 'typ')} res, {entry.get('cap', 'typ')} cap"
     vdd, temp = float(changes.get("vdd", entry["vdd"])), float(changes.get("temp", entry["temp"]))
     return f"{entry['process']} {passives}, {vdd:g} V, {temp:g} C"
@@ -155,7 +164,7 @@ def table(runs, code):
     by_case = {}
     for run in runs:
         by_case.setdefault(run["name"].split(".", 1)[1], {})[kind_of(run["bench"])] = run
-    labels = [case_label(config_of(run["bench"]), run["corner"], run["changes"])
+    labels = [case_label(run["corner"], run["changes"])
               for run in (next(iter(by_case[case].values())) for case in cases)]
     kinds = list(dict.fromkeys(kind_of(run["bench"]) for run in runs))
     shown = [(kind, name, label, decimals) for kind, name, label, decimals in FIGURES if kind in kinds]
@@ -198,6 +207,10 @@ def list_table(header, lines, widths=None):
     return out
 
 
+def words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def run_sentence(record, runs):
     started = datetime.datetime.fromisoformat(record["started"])
     finished = datetime.datetime.fromisoformat(record["finished"])
@@ -206,7 +219,7 @@ def run_sentence(record, runs):
     gyrator = {}
     for run in runs:
         gyrator.setdefault(run["gyrator"], set()).add(run["bench"])
-    where = " and ".join(f"{'its schematic' if kind == 'schematic' else 'its extracted layout'} in {', '.join(sorted(benches))}"
+    where = " and ".join(f"{'its schematic' if kind == 'schematic' else 'its extracted layout'} in the {words(sorted(benches))} runs"
                          for kind, benches in sorted(gyrator.items()))
     return (f"``{record['command']}`` ran {len(runs)} signoff sim runs of commit {commit} on "
             f"{started:%Y-%m-%d}, from {started:%H:%M} to {finished:%H:%M} UTC "
@@ -232,8 +245,8 @@ def write(out, corners, crossings):
     text += ["This page is generated from the runs of ``make corners`` and ``make crossings`` and must not be edited. "
              "Each run is one bench at one case through ``signoff sim``, on one ngspice thread. "
              "A figure is judged against every row of the limits files that names it at every corner. "
-             "The cutoff row holds at tt only and is shown, not judged. "
-             "No row reads the output noise or the smallest Vds - Vdsat, whose budget and target are 300 uV rms "
+             "The cutoff row holds at tt only, so the cutoff is shown and not judged. "
+             "The output noise and the smallest Vds - Vdsat have no row. Their design targets are at most 300 uV rms "
              "and at least 0 mV at the tone peak and 20 mV at rest.", ""]
 
     text += ["Corners", "-------", ""]

@@ -80,11 +80,10 @@ def test_project_rows_of_gyr():
 
 
 def test_case_labels():
-    assert corners.case_label(corners.config_of("ac1"), "slow", {"vdd": "1.32", "temp": "85.0"}) == "ss wcs, 1.32 V, 85 C"
-    crossing = corners.load_config("signoff/lempf_crossings.toml")
-    assert corners.case_label(crossing, "fast_wcs", {}) == "ff wcs, 1.32 V, 85 C"
+    assert corners.case_label("slow", {"vdd": "1.32", "temp": "85.0"}) == "ss wcs, 1.32 V, 85 C"
+    assert corners.case_label("fast_wcs", {}) == "ff wcs, 1.32 V, 85 C"
     with pytest.raises(corners.RunError):
-        corners.case_label(crossing, "typical", {})
+        corners.case_label("typical", {})
 
 
 def test_misses_are_marked():
