@@ -49,6 +49,7 @@ CROSSING_SET = build/corners/crossings
 FILTER_CROSSING_RUNS = $(foreach case,$(CROSSINGS),$(foreach bench,ac1 thd,$(CROSSING_SET)/$(bench).$(case)))
 GYR_CROSSING_RUNS = $(foreach case,$(CROSSINGS),$(CROSSING_SET)/gyr.$(case))
 CROSSING_RUNS = $(FILTER_CROSSING_RUNS) $(GYR_CROSSING_RUNS)
+# every case runs (-k) and the page lists the failed ones, before the target fails on them
 CORNERS_DOC = python3 benches/corners.py write doc/corners.rst --corners $(CORNER_SET) --crossings $(CROSSING_SET)
 
 # one bench at one case, one ngspice thread; signoff sim exits 1 on a missed row as well,
@@ -64,9 +65,8 @@ corners: deps all
 	mkdir -p $(CORNER_SET)
 	python3 benches/corners.py record $(CORNER_SET) --start --code $(CODE) \
 	  --command 'make corners CODE=$(CODE)' --runs $(notdir $(CORNER_RUNS))
-	$(MAKE) --no-print-directory $(CORNER_RUNS)
-	python3 benches/corners.py record $(CORNER_SET) --end
-	$(CORNERS_DOC)
+	status=0; $(MAKE) -k --no-print-directory $(CORNER_RUNS) || status=$$?; \
+	python3 benches/corners.py record $(CORNER_SET) --end && $(CORNERS_DOC) && exit $$status
 
 $(CORNER_RUNS):
 	$(call case_run,$(CONFIG),--at code=$(CODE))
@@ -76,9 +76,8 @@ crossings: deps all layout
 	mkdir -p $(CROSSING_SET)
 	python3 benches/corners.py record $(CROSSING_SET) --start --code 1 \
 	  --command 'make crossings' --runs $(notdir $(CROSSING_RUNS))
-	$(MAKE) --no-print-directory $(CROSSING_RUNS)
-	python3 benches/corners.py record $(CROSSING_SET) --end
-	$(CORNERS_DOC)
+	status=0; $(MAKE) -k --no-print-directory $(CROSSING_RUNS) || status=$$?; \
+	python3 benches/corners.py record $(CROSSING_SET) --end && $(CORNERS_DOC) && exit $$status
 
 $(FILTER_CROSSING_RUNS):
 	$(call case_run,signoff/lempf_crossings.toml)

@@ -144,27 +144,36 @@ def read_record(folder):
     return record
 
 
+def split_name(name):
+    """BENCH.CORNER-VDD-TEMP, as the Makefile names a run."""
+    bench, case = name.split(".", 1)
+    corner, vdd, temp = case.split("-")
+    return bench, case, corner, {"vdd": vdd, "temp": temp}
+
+
 def read_set(folder):
+    """The record of a set and its runs; a run that gave no figures is kept with the reason."""
     record = read_record(folder)
     runs = []
     for name in record["runs"].split():
+        bench, _, corner, _ = split_name(name)
         log = folder / f"{name}.log"
-        if not log.exists():
-            raise RunError(f"{log} is missing")
         try:
+            if not log.exists():
+                raise RunError("no log, so it never ran")
             runs.append(parse_run(log.read_text()) | {"name": name})
         except RunError as error:
-            raise RunError(f"{log}: {error}") from None
+            runs.append({"name": name, "bench": bench, "corner": corner, "figures": {}, "failed": str(error)})
     return record, runs
 
 
 def table(runs, code):
     """Rows of a figure table: label, limit and one cell for each case, and whether a row has a miss."""
-    cases = list(dict.fromkeys(run["name"].split(".", 1)[1] for run in runs))
+    cases = list(dict.fromkeys(split_name(run["name"])[1] for run in runs))
     by_case = {}
     for run in runs:
-        by_case.setdefault(run["name"].split(".", 1)[1], {})[kind_of(run["bench"])] = run
-    labels = [case_label(run["corner"], run["changes"])
+        by_case.setdefault(split_name(run["name"])[1], {})[kind_of(run["bench"])] = run
+    labels = [case_label(*split_name(run["name"])[2:])
               for run in (next(iter(by_case[case].values())) for case in cases)]
     kinds = list(dict.fromkeys(kind_of(run["bench"]) for run in runs))
     shown = [(kind, name, label, decimals) for kind, name, label, decimals in FIGURES if kind in kinds]
@@ -183,6 +192,9 @@ def table(runs, code):
         cells = []
         for case in cases:
             run = by_case[case].get(kind)
+            if run is not None and "failed" in run:
+                cells.append("run failed")
+                continue
             if run is None or name not in run["figures"]:
                 cells.append("not printed")
                 continue
@@ -218,19 +230,25 @@ def run_sentence(record, runs):
     commit = record["commit"] + (f" with {changes} uncommitted files" if changes else "")
     gyrator = {}
     for run in runs:
-        gyrator.setdefault(run["gyrator"], set()).add(run["bench"])
+        if "gyrator" in run:
+            gyrator.setdefault(run["gyrator"], set()).add(run["bench"])
+    failed = sum("failed" in run for run in runs)
     where = " and ".join(f"{'its schematic' if kind == 'schematic' else 'its extracted layout'} in the {words(sorted(benches))} runs"
                          for kind, benches in sorted(gyrator.items()))
-    return (f"``{record['command']}`` ran {len(runs)} signoff sim runs of commit {commit} on "
+    return (f"``{record['command']}`` ran {len(runs)} signoff sim runs of commit {commit}{f', {failed} of which failed,' if failed else ''} on "
             f"{started:%Y-%m-%d}, from {started:%H:%M} to {finished:%H:%M} UTC "
             f"({(finished - started).total_seconds():.0f} s), with gm_gyr simulated from {where}.")
 
 
-def miss_sentences(missed):
-    if not missed:
-        return ["Every figure meets the rows of the limits file that apply to it."]
-    return ["Figures marked (miss) are outside a row of the limits file:", ""] + [
-        f"- {label} at {case}: {value} ({', '.join(rows)})" for label, case, value, rows in missed]
+def miss_sentences(missed, runs):
+    failed = [run for run in runs if "failed" in run]
+    text = ["Every printed figure meets the rows of the limits file that apply to it." if not missed else
+            "Figures marked (miss) are outside a row of the limits file:", ""]
+    text += [f"- {label} at {case}: {value} ({', '.join(rows)})" for label, case, value, rows in missed]
+    if failed:
+        text += [""] * bool(missed) + ["These runs gave no figures:", ""]
+        text += [f"- {run['bench']} at {case_label(*split_name(run['name'])[2:])}: {run['failed']}" for run in failed]
+    return text
 
 
 def write(out, corners, crossings):
@@ -256,7 +274,7 @@ def write(out, corners, crossings):
         header, lines, missed = table(runs, code)
         text += [f"Each process runs with the passives of its own locked corner (ss with wcs, ff with bcs) at both supply ends "
                  f"and both temperature ends, code {code}. " + run_sentence(record, runs), ""]
-        text += list_table(header, lines) + [""] + miss_sentences(missed) + [""]
+        text += list_table(header, lines) + [""] + miss_sentences(missed, runs) + [""]
     else:
         text += ["The corners have not been run with this page (``make corners CODE=1``).", ""]
 
@@ -269,7 +287,7 @@ def write(out, corners, crossings):
                  "(slow_bcs and fast_wcs) in signoff/lempf_crossings.toml and signoff/gm_gyr_crossings.toml, which include "
                  "the sign-off configurations. The filter runs at code 1 and the gyr bench at codes 1 and 5. "
                  + run_sentence(record, runs), ""]
-        text += list_table(header, lines) + [""] + miss_sentences(missed) + [""]
+        text += list_table(header, lines) + [""] + miss_sentences(missed, runs) + [""]
     else:
         text += ["The crossings have not been run with this page (``make crossings``).", ""]
     (ROOT / out).write_text("\n".join(text).rstrip() + "\n")

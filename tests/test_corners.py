@@ -114,9 +114,25 @@ def test_record_and_set(tmp_path):
     with pytest.raises(corners.RunError):
         corners.read_set(tmp_path)
     corners.record(tmp_path, False, None, "", [])
-    with pytest.raises(corners.RunError):
-        corners.read_set(tmp_path)
     (tmp_path / "ac1.slow-1.08-0.log").write_text(FILTER_LOG.replace("ac1 fast", "ac1 slow"))
     record, runs = corners.read_set(tmp_path)
     assert record["command"] == "make corners CODE=1"
     assert runs[0]["name"] == "ac1.slow-1.08-0" and runs[0]["corner"] == "slow"
+
+
+def test_failed_runs_are_kept(tmp_path):
+    corners.record(tmp_path, True, 1, "make crossings", ["ac1.slow_bcs-1.08-0", "thd.slow_bcs-1.08-0", "gyr.fast_wcs-1.32-85"])
+    corners.record(tmp_path, False, None, "", [])
+    (tmp_path / "ac1.slow_bcs-1.08-0.log").write_text(FILTER_LOG.replace("ac1 fast", "ac1 slow_bcs"))
+    (tmp_path / "thd.slow_bcs-1.08-0.log").write_text(
+        "thd slow_bcs temp=0.0 vdd=1.08: ngspice: Error: Transient op failed, timestep too small; see run.log\n"
+        "Not a sign-off. Schematic of sg13g2_inv_1, bias, rcomp, gm_gyr, gm_term and 7 more; runs in x\n")
+    _, runs = corners.read_set(tmp_path)
+    assert [run.get("failed", "")[:10] for run in runs] == ["", "no figures", "no log, so"]
+    header, lines, _ = corners.table(runs, 1)
+    cells = {line[0]: line[2:] for line in lines}
+    assert header[2:] == ["ss bcs, 1.08 V, 0 C", "ff wcs, 1.32 V, 85 C"]
+    assert cells["THD of the 10 MHz tone (dB)"] == ["run failed", "not printed"]
+    assert cells["gm ratio, code 5 to code 1"] == ["not printed", "run failed"]
+    text = corners.miss_sentences([], runs)
+    assert text[-2].startswith("- thd at ss bcs, 1.08 V, 0 C: no figures")
