@@ -242,8 +242,8 @@ def run_sentence(record, runs):
 
 def miss_sentences(missed, runs):
     failed = [run for run in runs if "failed" in run]
-    text = ["Every printed figure meets the rows of the limits file that apply to it." if not missed else
-            "Figures marked (miss) are outside a row of the limits file:", ""]
+    text = ["Every printed figure meets the rows that apply to it." if not missed else
+            "Figures marked (miss) are outside these rows:", ""]
     text += [f"- {label} at {case}: {value} ({', '.join(rows)})" for label, case, value, rows in missed]
     if failed:
         text += [""] * bool(missed) + ["These runs gave no figures:", ""]
@@ -262,7 +262,8 @@ def write(out, corners, crossings):
         raise RunError("neither set of runs exists: run make corners or make crossings")
     text += ["This page is generated from the runs of ``make corners`` and ``make crossings`` and must not be edited. "
              "Each run is one bench at one case through ``signoff sim``, on one ngspice thread. "
-             "A figure is judged against every row of the limits files that names it at every corner. "
+             "A figure is judged against every row of signoff/lempf.toml or signoff/gm_gyr.toml, locked or the project's own, "
+             "that names it and holds at every corner. "
              "The cutoff row holds at tt only, so the cutoff is shown and not judged. "
              "The output noise and the smallest Vds - Vdsat have no row. Their design targets are at most 300 uV rms "
              "and at least 0 mV at the tone peak and 20 mV at rest.", ""]
