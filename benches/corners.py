@@ -209,11 +209,8 @@ def table(runs, code):
     return ["figure", "limit", *labels], lines, missed
 
 
-def list_table(header, lines, widths=None):
-    out = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        out.append(f"   :widths: {widths}")
-    out.append("")
+def list_table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header, *lines]:
         out += [f"   * - {line[0]}", *(f"     - {cell}" for cell in line[1:])]
     return out
