@@ -101,3 +101,43 @@ S1 and S2.
      - Ripple is taken to the last maximum or 0.8 of the measured cutoff,
        whichever is higher.
      - ac1 and ac5 (ripple rows); a test on a drooping response
+   * - L1
+     - The headroom probes named schematic devices, which the extracted
+       gyrator renumbers and splits by finger, so every probe would void its
+       run once gm_gyr is drawn.
+     - Blocks the specification
+     - The figure is taken from ngspice's show over every MOS device, after
+       the operating point and at six phases of the tone, without names.
+       The headroom target itself is not reached at fast (see the note on
+       the gyrator sink cascodes at the fast corner).
+     - ac1, ac5 and thd print headroom_mv with the extracted gm_gyr
+   * - L2
+     - Mismatch samples at slow lost their operating point at code 5, and
+       the nominal repeated the kicks.
+     - Blocks the specification (yield rows)
+     - Each code wakes from power-down in a transient whose end state seeds
+       the ac run's operating point. A settling run that loses its step is
+       repeated at a finer step. The nominal runs ac only.
+     - mc (yield rows) in CI, and the 30-sample run in the README
+   * - L3
+     - The model's block benches would run gm_gyr and gm_term in other
+       operating points and loads than the filter.
+     - Costs margin (model rows)
+     - Left for the model, which is not built yet.
+     - model rows, pending
+   * - L4
+     - The 1 MHz gm ratio cannot see the wiring, and a folding node shared
+       by the two ends of a row adds about 13 ps to unit A.
+     - Costs margin (ratio5 and ripple at code 5)
+     - Each unit is two half-units with folding nodes of their own, in the
+       schematic and the layout. The gm_gyr configuration adds the excess
+       phase at 250 MHz and the node L conductance on the extracted block.
+       The layout fault that these rows should catch is not built yet.
+     - gyr bench (gm_gyr configuration), codes and ac5 of the filter on the
+       extracted gm_gyr
+   * - L5
+     - Per-finger extraction would double the device count and the CI time.
+     - Costs margin (CI time)
+     - The filter simulates make layout's netlist, with the fingers of each
+       device merged back into one, and all of Magic's capacitance kept.
+     - CI wall time in the README
