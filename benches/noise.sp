@@ -10,11 +10,15 @@ vpd pd_b 0 {vdd}
 iinp 0 inp dc 0 ac 1
 
 .control
-noise v(outp,outn) iinp dec 40 1meg 1g
+noise v(outp,outn) iinp dec 40 1meg 1g 1
 setplot noise1
 let onoise = onoise_spectrum
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt onoise
+
+* every device's spectrum; the names hold spaces, which only a raw file keeps
+set filetype=binary
+write noise_devices.raw
 .endc
 .end

@@ -3,7 +3,7 @@ import math
 import sys
 
 from . import figures
-from .table import MeasureError, read_show, read_table
+from .table import MeasureError, read_raw, read_show, read_table
 
 
 class Parser(argparse.ArgumentParser):
@@ -51,8 +51,22 @@ def run_latch(args):
             "latch_shift_mv": max(result["latch_shift_mv"] for result in results)}, []
 
 
+def run_extremes(args):
+    names = [name.strip() for name in args.columns.split(",") if name.strip()]
+    if not names:
+        raise MeasureError("no columns given")
+    results = [figures.extremes(time, columns, args.event, args.name)
+               for time, *columns in (read_table(path, ["time"] + names) for path in args.file)]
+    return {f"{args.name}_low_mv": min(result[f"{args.name}_low_mv"] for result in results),
+            f"{args.name}_high_mv": max(result[f"{args.name}_high_mv"] for result in results)}, []
+
+
 def run_noise(args):
-    return figures.noise(*read_table(args.file, ["frequency", "onoise"]), args.fmax), []
+    values = figures.noise(*read_table(args.file, ["frequency", "onoise"]), args.fmax)
+    if not args.devices:
+        return values, []
+    shares, notes = figures.noise_devices(read_raw(args.devices), args.fmax)
+    return {**values, **shares}, notes
 
 
 def run_headroom(args):
@@ -103,8 +117,15 @@ def build_parser():
     sub.add_argument("--rest-until", type=float, required=True)
     sub.add_argument("--threshold", type=float, required=True)
 
+    sub = kind("extremes", run_extremes, file=False)
+    sub.add_argument("file", nargs="+")
+    sub.add_argument("--columns", required=True)
+    sub.add_argument("--event", type=float, required=True)
+    sub.add_argument("--name", default="vout")
+
     sub = kind("noise", run_noise)
     sub.add_argument("--fmax", type=float, required=True)
+    sub.add_argument("--devices", help="ngspice raw file of the noise plot with every device's spectrum")
 
     sub = kind("headroom", run_headroom, file=False)
     sub.add_argument("file", nargs="+")

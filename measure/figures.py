@@ -63,9 +63,13 @@ def ac(frequency, gain_db):
 
 def codes(frequency, gains):
     frequency, *gains = _arrays(frequency, *gains)
-    cutoffs = [_cutoff(frequency, gain)[1] for gain in gains]
+    passband, cutoffs = zip(*(_cutoff(frequency, gain) for gain in gains))
     figures = {f"fc{code}_mhz": fc / 1e6 for code, fc in enumerate(cutoffs, 1)}
     figures.update({f"ratio{code}": fc / cutoffs[0] for code, fc in enumerate(cutoffs[1:], 2)})
+
+    # passband gain at 1 MHz, and its largest move from code 1
+    figures.update({f"gain{code}_db": gain for code, gain in enumerate(passband, 1)})
+    figures["gain_spread_db"] = max(abs(gain - passband[0]) for gain in passband[1:])
     return figures
 
 
@@ -136,6 +140,17 @@ def settle(time, voutp, voutn, reference_time, reference_voutp, reference_voutn,
     return figures, notes
 
 
+def extremes(time, columns, event, name="vout"):
+    _require(len(columns) > 0, "no columns")
+    time, *columns = _arrays(time, *columns)
+    _require(time[0] <= event < time[-1], "the event is outside the record")
+
+    # the value at the event itself is interpolated so that a coarse step misses nothing
+    after = time > event
+    values = np.concatenate([np.append(np.interp(event, time, column), column[after]) for column in columns])
+    return {f"{name}_low_mv": 1e3 * values.min(), f"{name}_high_mv": 1e3 * values.max()}
+
+
 def worst(results, name):
     """The slowest of several settle results, whose notes all stand."""
     _require(len(results) > 0, "no records")
@@ -175,14 +190,47 @@ def latch(time, columns, rest_until, threshold):
     return {"latched": int(max(shifts) > threshold), "latch_shift_mv": max(shifts) * 1e3}
 
 
-def noise(frequency, onoise, fmax):
-    frequency, onoise = _arrays(frequency, onoise)
-    _require(frequency[0] < fmax <= frequency[-1], "fmax is outside the sweep")
+def _noise_power(frequency, onoise, fmax):
     density = onoise ** 2
     inside = frequency < fmax
     points = np.append(frequency[inside], fmax)
     values = np.append(density[inside], np.interp(fmax, frequency, density))
-    return {"noise_uv": np.sqrt(_integral(points, values)) * 1e6}
+    return _integral(points, values)
+
+
+def noise(frequency, onoise, fmax):
+    frequency, onoise = _arrays(frequency, onoise)
+    _require(frequency[0] < fmax <= frequency[-1], "fmax is outside the sweep")
+    return {"noise_uv": np.sqrt(_noise_power(frequency, onoise, fmax)) * 1e6}
+
+
+def noise_devices(vectors, fmax, count=3, tolerance=0.01):
+    """The devices with the largest shares of the output noise power up to fmax.
+
+    ngspice names a device's output noise onoise_DEVICE and each of its generators
+    onoise_DEVICE_GENERATOR, so a vector whose name extends another's is left out."""
+    _require("frequency" in vectors and "onoise_spectrum" in vectors,
+             "the noise plot lacks frequency or onoise_spectrum")
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
+    devices = [name for name in names
+               if not any(name[:index] in known for index, letter in enumerate(name) if letter == "_")]
+    _require(len(devices) >= count, f"fewer than {count} devices in the noise plot")
+
+    frequency, total, *spectra = _arrays(vectors["frequency"], vectors["onoise_spectrum"],
+                                         *(vectors[name] for name in devices))
+    _require(frequency[0] < fmax <= frequency[-1], "fmax is outside the sweep")
+    powers = np.array([_noise_power(frequency, spectrum, fmax) for spectrum in spectra])
+    whole = _noise_power(frequency, total, fmax)
+    _require(whole > 0, "no output noise")
+
+    # the device spectra must add up, or a generator was taken for a device
+    _require(abs(powers.sum() / whole - 1) <= tolerance,
+             f"the devices carry {100 * powers.sum() / whole:.1f}% of the output noise power")
+    order = np.argsort(-powers, kind="stable")[:count]
+    figures = {f"noise_share{rank}_pct": 100 * powers[index] / whole for rank, index in enumerate(order, 1)}
+    notes = [f"noise_share{rank}_pct is {devices[index][len('onoise_'):]}" for rank, index in enumerate(order, 1)]
+    return figures, notes
 
 
 def deviation(nominal, sample, name="deviation_pct"):

@@ -47,6 +47,57 @@ def write_table(path, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def read_raw(path):
+    """Real vectors of an ngspice binary raw file, as a dict in the file's order."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read the file ({error})") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+
+    # header: counts, flags, then one tab-separated line for each vector
+    lines = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line}
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header lacks the vector or point count") from None
+    if fields.get("Flags", "") != "real":
+        raise MeasureError(f"{path}: only real vectors are read, flags are {fields.get('Flags')!r}")
+    rows = [line.split("\t") for line in lines[start:start + count]]
+    if len(rows) != count or any(len(row) < 3 for row in rows):
+        raise MeasureError(f"{path}: the vector list is short or garbled")
+    names = [row[2] for row in rows]
+
+    # values, one point after another
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: holds {len(body)} bytes of values, the header asks for {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: contains NaN or infinite values")
+
+    # ngspice repeats some component names, so only the first of each is kept
+    vectors = {}
+    for index, name in enumerate(names):
+        vectors.setdefault(name, values[:, index].copy())
+    return vectors
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    data = np.column_stack([np.asarray(vectors[name], float) for name in names])
+    lines = ["Title: written by measure", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {data.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())
+
+
 SHOW_PARAMETERS = ("vds", "vdss", "ids", "vgs", "vsb")
 
 

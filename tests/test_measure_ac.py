@@ -176,13 +176,21 @@ def test_codes_cli(order):
     if order == "falling":
         cutoffs.reverse()
     columns = {"frequency": frequency}
-    columns.update({f"gain{code}": butterworth_db(frequency, fc) for code, fc in enumerate(cutoffs, 1)})
+    offsets = [-0.3, -0.5, -0.7, -0.9, -1.2]
+    columns.update({f"gain{code}": butterworth_db(frequency, fc) + offset
+                    for code, (fc, offset) in enumerate(zip(cutoffs, offsets), 1)})
     path = CASES / f"codes_butter3_{order}.txt"
     write_table(path, columns)
     figures = run("codes", path)
 
     expected = [butterworth_cutoff(fc) for fc in cutoffs]
-    assert list(figures) == [f"fc{code}_mhz" for code in range(1, 6)] + [f"ratio{code}" for code in range(2, 6)]
+    assert list(figures) == ([f"fc{code}_mhz" for code in range(1, 6)] + [f"ratio{code}" for code in range(2, 6)]
+                             + [f"gain{code}_db" for code in range(1, 6)] + ["gain_spread_db"])
+    gains = [butterworth_db(1e6, fc) + offset for fc, offset in zip(cutoffs, offsets)]
+    for code in range(1, 6):
+        assert figures[f"gain{code}_db"] == pytest.approx(gains[code - 1], abs=1e-6)
+    assert figures["gain_spread_db"] == pytest.approx(max(abs(gain - gains[0]) for gain in gains), abs=1e-6)
+    assert 0.8 < figures["gain_spread_db"] < 1
     for code in range(1, 6):
         assert figures[f"fc{code}_mhz"] == pytest.approx(expected[code - 1] / 1e6, rel=2e-4)
     for code in range(2, 6):

@@ -294,3 +294,48 @@ def test_latch_counts_records():
                              "--threshold", 0.05))
         assert values["latched"] == count
         assert values["latch_shift_mv"] == pytest.approx(shift, abs=0.01)
+
+
+# lowest and highest output after an event
+
+def test_extremes_cli():
+    time = time_axis(1e-6, 5)
+    dip = 0.6 - 0.5 * np.exp(-((time - 150e-9) / 10e-9) ** 2)
+    tone = 0.05 * np.sin(OMEGA * time)
+    voutp, voutn = dip + tone, dip - tone
+
+    # the spike before the event stays out
+    voutp = np.where(time < 90e-9, 1.1, voutp)
+    first = CASES / "extremes_first.txt"
+    write_table(first, {"time": time, "voutp": voutp, "voutn": voutn})
+    values = figures(run("extremes", first, "--columns", "voutp,voutn", "--event", 100e-9, "--name", "wake"))
+    assert list(values) == ["wake_low_mv", "wake_high_mv"]
+    after = time > 100e-9
+    assert values["wake_low_mv"] == pytest.approx(1e3 * min(voutp[after].min(), voutn[after].min()), abs=1e-6)
+    assert values["wake_high_mv"] == pytest.approx(650, abs=0.1)
+    assert 95 < values["wake_low_mv"] < 160
+
+    # the worst of two records
+    second = CASES / "extremes_second.txt"
+    write_table(second, {"time": time, "voutp": np.full(time.size, 0.6) + tone * 8, "voutn": np.full(time.size, 0.6)})
+    both = figures(run("extremes", first, second, "--columns", "voutp,voutn", "--event", 100e-9, "--name", "wake"))
+    assert both["wake_low_mv"] == values["wake_low_mv"]
+    assert both["wake_high_mv"] == pytest.approx(1000, abs=0.1)
+
+
+def test_extremes_interpolates_the_event():
+    time = np.array([0, 100e-9, 200e-9])
+    values = measure.extremes(time, [np.array([0.0, 1.0, 0.5])], 50e-9, "step")
+    assert values == {"step_low_mv": pytest.approx(500), "step_high_mv": pytest.approx(1000)}
+
+
+def test_extremes_failures():
+    time = time_axis(1e-6, 6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.extremes(time, [np.zeros(time.size)], 2e-6)
+    with pytest.raises(MeasureError, match="no columns"):
+        measure.extremes(time, [], 100e-9)
+    path = CASES / "extremes_one_column.txt"
+    write_table(path, {"time": time, "voutp": np.zeros(time.size)})
+    result = run("extremes", path, "--columns", "voutp,voutn", "--event", 100e-9, code=1)
+    assert result.stdout == "" and len(result.stderr.splitlines()) == 1
