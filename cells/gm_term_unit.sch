@@ -30,8 +30,9 @@ C {lab_pin.sym} 20 -130 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=vcn}
 C {lab_pin.sym} 20 -70 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 20 -100 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=0.5u w=10.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=0.5u w=9.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sink 130 uA, cascoded because ten units drive the 1 kOhm load} 40 -20 0 0 0.15 0.15 {}
+T {9.85 um, not the bias ratio of 10.4 um, so that the unit balances the gyrator at node 3 and the output cells add no common-mode current} 40 -5 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l19 lab=vss}
@@ -56,7 +57,7 @@ C {lab_pin.sym} 520 -130 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 480 -100 0 0 {name=l34 lab=vcn}
 C {lab_pin.sym} 520 -70 0 0 {name=l35 lab=sn}
 C {lab_pin.sym} 520 -100 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M10 l=0.5u w=10.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M10 l=0.5u w=9.85u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l37 lab=sn}
 C {lab_pin.sym} 480 0 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 520 30 0 0 {name=l39 lab=vss}
