@@ -73,7 +73,8 @@ def test_missing_file():
     for args in (["ac", path], ["codes", path], ["thd", path, "--f0", 1e7, "--periods", 4],
                  ["noise", path, "--fmax", 1e8], ["overshoot", path, "--column", "vcm", "--step", 1e-7],
                  ["latch", path, "--columns", "n1", "--rest-until", 1e-7, "--threshold", 0.05],
-                 ["settle", path, "--reference", path, "--event", 1e-7, "--f0", 1e7]):
+                 ["settle", path, "--reference", path, "--event", 1e-7, "--f0", 1e7],
+                 ["extremes", path, "--columns", "voutp", "--event", 1e-7]):
         result = run(*args)
         assert result.returncode != 0 and result.stdout == ""
         assert len(result.stderr.splitlines()) == 1
@@ -96,3 +97,12 @@ def test_overshoot_wrong_column():
     write_table(path, {"time": time, "vcm": np.where(time > 5e-7, 0.65, 0.6)})
     result = run("overshoot", path, "--column", "vcm_p", "--step", 5e-7)
     assert result.returncode != 0 and result.stdout == "" and "vcm_p" in result.stderr
+
+
+def test_missing_noise_plot():
+    table = CASES / "noise_for_missing_plot.txt"
+    frequency = np.logspace(6, 9, 121)
+    write_table(table, {"frequency": frequency, "onoise": np.full(frequency.size, 1e-8)})
+    result = run("noise", table, "--fmax", 1e8, "--devices", CASES / "does_not_exist.raw")
+    assert result.returncode != 0 and result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1

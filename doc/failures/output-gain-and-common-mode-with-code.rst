@@ -39,8 +39,12 @@ The sinks of gm_term are now 9.85 um wide instead of 10.4 um. The termination
 then balances the gyrator at node 3, and the output common mode reads 598 to
 592 mV from code 1 to code 5 at tt. The width was chosen between the corners
 from scratch runs at codes 1 and 5: 10.0 um gave 579, 596 and 576 mV at code 5
-at tt, slow and fast. The repair leaves the filter figures where they were
-(tt: fc at code 1 49.40 MHz, ratio5 4.865, THD in the table of the README).
+at tt, slow and fast. The repair leaves the filter figures where they were.
+At tt the cutoff at code 1 reads 49.40 MHz (49.25 before), ratio5 4.865
+(4.872), the ripple at code 1 0.26 dB (0.28) and THD -43.6 dB (-43.4).
+The codes bench now reads 602 to 610 mV at slow and 597 to 588 mV at fast.
+At slow the gain spread grows from 1.25 to 1.39 dB, because the higher output
+level leaves the PMOS cascodes less Vsd (see below).
 
 Gain
 ----

@@ -48,6 +48,20 @@ Figures are from transistors on the schematic: xschem netlists with the kit's ju
 
 The mismatch bench at the slow corner gave 24 of 30 samples in that run, with cutoff deviations of at most 2.7% at code 1 and 2.4% at code 5 and no latch. The other six lose their operating point at code 5. That CI run took 2,238 s on 8 cores (2,107 s for the specification rows and 28 s for the planted faults), over the 30-minute aim, and a leftover simulation of an earlier, stopped CI run shared the cores for most of it.
 
+### Gain, common mode and noise breakdown
+
+The codes bench prints the passband gain at 1 MHz at every code, its largest move from code 1 (gain_spread_db) and the output common mode at every code (out_cm1_mv to out_cm5_mv). The design target is every code within 0.5 dB of code 1 and the output common mode within 20 mV of the load's 600 mV. The common mode target is met at the three corners. The gain spread is not, and doc/failures/output-gain-and-common-mode-with-code.rst gives the cause and the attempts. The figures come from signoff sim codes runs of 2026-12-23 at commit faa9d6b, transistors on the schematic.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain, codes 1 to 5 (dB) | -0.34, -0.57, -0.81, -1.04, -1.28 | -0.49, -0.83, -1.19, -1.53, -1.87 | -0.67, -0.83, -1.01, -1.19, -1.38 |
+| gain spread against code 1 (dB) | 0.94 | 1.39 | 0.71 |
+| output common mode, codes 1 to 5 (mV) | 598, 596, 595, 593, 592 | 602, 605, 606, 608, 610 | 597, 595, 593, 590, 588 |
+
+The wake bench prints the lowest and highest output voltage after pd falls (worst of codes 1 and 5) and after the step from code 1 to code 5. At tt they read 94 and 671 mV after the wake-up and 95 and 618 mV after the step (signoff sim wake, 2026-12-23, commit faa9d6b). The dip comes from the order in which the bias switches a unit on (doc/failures/wake-output-excursion.rst).
+
+The noise bench also prints the three largest device shares of the output noise power to 100 MHz and names the devices in its log. At tt (signoff sim noise, 2026-12-23, commit faa9d6b) the noise is 440.8 uV, and the three are the PMOS sources M1 and M6 of the first unit of xt3 (3.2% each) and M6 of the first unit of xo1 (2.9%). doc/failures/noise-over-budget.rst groups the rest.
+
 Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ## Commands
