@@ -96,6 +96,6 @@ together with output cells of their own. The PMOS cascode at 0.2 to 0.3 um can
 then follow in the output cells alone, where it does not slow the
 terminations.
 
-The figures are from signoff sim codes runs on 2026-12-23 (commits 8181073
-before, and the commit that holds this note after) and from one-off ngspice
+The figures are from signoff sim codes runs on 2026-12-23 (commit 8181073
+before, faa9d6b after) and from one-off ngspice
 decks at codes 1 and 5 kept outside the tree, transistors on the schematic.
