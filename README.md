@@ -86,6 +86,7 @@ The tests, which CI runs (build from source, pytest of the measurement code, the
 | IHP SG13G2 0.3.0 in $PDK_ROOT | device models, xschem symbols, standard cells |
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
+| Magic, netgen and KLayout | the gm_gyr layout, its extraction and LVS (through signoff extract), DRC and the layout plot |
 | Yosys with read_slang | maps the control logic to sg13g2 standard cells |
 | Icarus Verilog | the logic benches |
 | Python 3 with numpy, scipy and pytest | the measurement package and its tests |
@@ -98,18 +99,19 @@ The tests, which CI runs (build from source, pytest of the measurement code, the
 | outp, outn | output | differential signal current into the next stage |
 | code0, code1, code2 | input | cutoff code; 0 acts as 1, and 6 or 7 act as 5 |
 | pd | input | power-down, active high |
-| iref | input | 50 uA reference current, sunk; draws nothing in power-down |
+| iref | input | 50 uA reference current, sunk; in power-down it draws nothing only while the pin stays below vdd plus a PMOS threshold |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Layout of the tree
 
 | folder | content |
 |---|---|
-| cells | xschem schematics of the leaf cells gm_gyr, gm_term, rcomp and bias |
+| cells | xschem schematics of the leaf cells gm_gyr, gm_term, rcomp and bias, and of their sub-cells (gm_gyr_half, gm_term_unit, the bias_ sheets) |
+| layout | the Magic script of gm_gyr, the finger merge of its extracted netlist and the plot of its layout |
 | spice | the filter top level |
 | rtl, syn, tb | the control logic, its synthesis script and its Icarus benches |
 | benches | ngspice decks and the mismatch command bench |
 | measure | the measurement package that the benches call |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations of the filter and of gm_gyr, the locked limits, the crossings configurations and the pending list |
 | doc | the design review and the notes on design failures |
 | tests | pytest of the measurement code, and the planted faults |
