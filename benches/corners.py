@@ -45,8 +45,25 @@ def kind_of(bench):
     return "ac" if re.fullmatch(r"ac\d", bench) else bench
 
 
-def parse_run(text):
-    """The figures and conditions of the one run in a signoff sim log, and where gm_gyr came from."""
+def gyrator_source(netlists):
+    """How gm_gyr was simulated, from the netlists that signoff sim copied into the run's folder."""
+    drawn, schematic = (netlists / "gm_gyr.spice").is_file(), (netlists / "gm_gyr.schematic.spice").is_file()
+    if drawn == schematic:
+        raise RunError(f"{netlists} holds {'both netlists' if drawn else 'no netlist'} of gm_gyr")
+    return "extracted" if drawn else "schematic"
+
+
+def netlists_of(log):
+    """The netlists folder of the run beside its log, or None where the run left none."""
+    folder = log.with_suffix("") / "netlists"
+    return folder if folder.is_dir() else None
+
+
+def parse_run(text, netlists=None):
+    """The figures and conditions of the one run in a signoff sim log, and where gm_gyr came from.
+
+    The log's last line names at most a few schematic cells, so the run's netlists folder
+    settles it where it is given."""
     found = [match for match in map(SUMMARY.match, text.splitlines()) if match]
     if len(found) != 1:
         raise RunError(f"{len(found)} summary lines, where one run gives one")
@@ -59,7 +76,9 @@ def parse_run(text):
         figures[figure[1]] = float(figure[2])
     changes = dict(item.split("=", 1) for item in match["changes"].split())
     last = text.rstrip().splitlines()[-1]
-    if last.startswith("Not a sign-off. Extracted netlists"):
+    if netlists is not None:
+        gyrator = gyrator_source(netlists)
+    elif last.startswith("Not a sign-off. Extracted netlists"):
         gyrator = "extracted"
     elif re.match(r"Not a sign-off\. Schematic of .*\bgm_gyr\b", last):
         gyrator = "schematic"
@@ -161,7 +180,7 @@ def read_set(folder):
         try:
             if not log.exists():
                 raise RunError("no log, so it never ran")
-            runs.append(parse_run(log.read_text()) | {"name": name})
+            runs.append(parse_run(log.read_text(), netlists_of(log)) | {"name": name})
         except RunError as error:
             runs.append({"name": name, "bench": bench, "corner": corner, "figures": {}, "failed": str(error)})
     return record, runs
@@ -332,7 +351,7 @@ def main(argv=None):
             # signoff sim exits 1 on a missed row too, and 2 when it cannot run at all
             if args.status > 1:
                 raise RunError(f"signoff sim exited {args.status}")
-            run = parse_run(args.log.read_text())
+            run = parse_run(args.log.read_text(), netlists_of(args.log))
             print(f"{args.log.stem}: " + ", ".join(f"{name}={value:g}" for name, value in run["figures"].items()))
         elif args.action == "record":
             record(args.folder, args.start, args.code, args.command, args.runs)

@@ -62,6 +62,25 @@ def test_unknown_gyrator():
         corners.parse_run(FILTER_LOG.replace("gm_gyr, gm_term and 7 more", "gm_term and 8 more"))
 
 
+@pytest.mark.parametrize("files, gyrator", [
+    (["gm_gyr.spice", "gm_term.schematic.spice"], "extracted"),
+    (["gm_gyr.schematic.spice", "gm_term.schematic.spice"], "schematic"),
+])
+def test_gyrator_from_the_run_netlists(tmp_path, files, gyrator):
+    for name in files:
+        (tmp_path / name).write_text("* netlist\n")
+    log = FILTER_LOG.replace("gm_gyr, gm_term and 7 more", "gm_term and 8 more")
+    assert corners.parse_run(log, tmp_path)["gyrator"] == gyrator
+
+
+@pytest.mark.parametrize("files", [[], ["gm_gyr.spice", "gm_gyr.schematic.spice"]])
+def test_run_netlists_that_do_not_tell(tmp_path, files):
+    for name in files:
+        (tmp_path / name).write_text("* netlist\n")
+    with pytest.raises(corners.RunError):
+        corners.parse_run(FILTER_LOG, tmp_path)
+
+
 def test_rows_follow_the_deck_code():
     config = corners.config_of("ac1")
     judged, shown = corners.rows_for(config, "ac1", "fc_mhz", 1)
