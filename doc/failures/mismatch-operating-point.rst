@@ -29,6 +29,15 @@ therefore repeated at a 0.2 ns maximum step where the 1 ns run loses its step,
 and the mc bench prints a note for each repeat. The repeat of seed 13 ran
 through in 66 s.
 
+The 30 samples at codes 1 and 5 then ran once outside CI, with the extracted
+gm_gyr in place, through ``signoff sim signoff/lempf.toml mc --corner slow
+--samples 30 -j 3`` at commit 7ec052e on 2026-12-23. Every sample gave its
+figures: the cutoff deviates at most 3.16% at code 1 and 2.64% at code 5 from
+the nominal of the corner, and no sample latches after the kicks (largest
+shift 0.031 mV). Four of the 60 settling runs of the samples were repeated at
+0.2 ns (seeds 19, 26, 28 and 29), and none of the nominal runs. The run took
+37 minutes on three cores, 110 minutes of CPU, about 3.7 CPU minutes a sample.
+
 The figures are from ngspice decks run by hand on seeds 1, 2, 13, 19, 20, 22,
 27 and 28 at the slow corner, code 5, on 2026-12-23 (parent of commit
 fd16959), transistors, schematic gm_gyr, and from the signoff sim run of the
