@@ -29,8 +29,9 @@ logic: build/syn/lempf_ctrl.spice
 build/syn/lempf_ctrl.spice: rtl/lempf_ctrl.sv syn/lempf_ctrl.ys syn/synth.sh
 	syn/synth.sh
 
-# design runs, one corner each; each leaves its table in build/signoff/lempf.sim.BENCH/spec
-sim: deps all
+# design runs, one corner each; each leaves its table in build/signoff/lempf.sim.BENCH/spec.
+# The filter benches simulate the extracted gm_gyr, so each target draws it first.
+sim: deps all layout
 	$(SIM) ac1 --corner tt --at code=$(CODE)
 	$(SIM) thd --corner tt --at code=$(CODE)
 	$(SIM) noise --corner tt --at code=$(CODE)
@@ -60,7 +61,7 @@ case_run = status=0; signoff sim $(1) $(run_bench) --corner $(word 1,$(run_case)
 	  --at temp=$(word 3,$(run_case)) $(2) -j 1 --out $@ > $@.log 2>&1 || status=$$?; \
 	python3 benches/corners.py check $@.log --status $$status
 
-corners: deps all
+corners: deps all layout
 	rm -rf $(CORNER_SET)
 	mkdir -p $(CORNER_SET)
 	python3 benches/corners.py record $(CORNER_SET) --start --code $(CODE) \
@@ -87,14 +88,14 @@ $(GYR_CROSSING_RUNS):
 
 .PHONY: $(CORNER_RUNS) $(CROSSING_RUNS)
 
-mc: all
+mc: all layout
 	$(SIM) mc --corner slow --at vdd=$(VDD)
 
-wake: all
+wake: all layout
 	$(SIM) wake --corner tt
 
 # signoff runs only the benches that a row uses, and no row reads the noise bench
-noise: all
+noise: all layout
 	for corner in tt slow fast; do \
 	  $(SIM) noise --corner $$corner | tee build/noise.$$corner.log; \
 	  grep -q 'noise_uv=' build/noise.$$corner.log || exit 1; \
@@ -113,7 +114,7 @@ layout: build/xschem/gm_gyr.spice
 test: deps
 	python3 -m pytest -q tests
 
-check: all test noise layout
+check: all test layout noise
 	signoff run $(CONFIG)
 	signoff run signoff/gm_gyr.toml
 

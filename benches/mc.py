@@ -63,9 +63,9 @@ def simulate(run, name, header, code, settle, kick, extra="", maxstep=1e-9):
 def settle(run, header, code):
     """The wake-up transient, once more at a fifth of the step where the first stops.
 
-    About one run in six at the slow corner stops with 'timestep too small' about 50 ns
-    after pd falls, where the fast charge ends, and which runs stop changes with any
-    small change of the circuit. Seed 13 at code 5 runs through at 0.2 ns."""
+    A few runs at the slow corner (five and four of 60 in two 30-sample runs) stop with
+    'timestep too small' about 50 ns after pd falls, where the fast charge ends, and which
+    runs stop changes with any small change of the circuit."""
     try:
         simulate(run, "settle", header, code, 1, 0)
     except MeasureError:
