@@ -21,46 +21,43 @@ LEMPF is the channel filter of a hard-disk read channel, a hard macro in IHP SG1
 
 ## Results
 
-Figures are from transistors on the schematic: xschem netlists with the kit's junction estimates, and the estimated wire loads of the top level. No block is drawn yet and there is no behavioural model yet. Every figure below comes from the CI script (`.ci/run`) run in a fresh clone of commit 840bd35 with an empty HOME on 2026-12-23, which ended in SIGNOFF OPEN. The noise figures come from the `make noise` step of that run, which calls `signoff sim` because no row reads the noise bench.
+Figures are from transistors. gm_gyr is simulated from its drawn layout (make layout's extracted netlist, fingers merged back into one device, all of Magic's capacitance), the other cells from their xschem netlists with the kit's junction estimates, and the top level keeps estimated wire loads for the routing between blocks. There is no behavioural model yet. Every figure below comes from the CI script (`.ci/run`) run in a fresh clone of commit 709bf33 with an empty HOME on 2026-12-23, which ended in SIGNOFF OPEN for the filter (22 of 29 specification items met, the other seven being the model and flow rows, both planted faults caught) and SIGNOFF PASS for gm_gyr. The noise figures come from the `make noise` step of that run, and the gain and common mode at every code, the wake extremes and the headroom from the post steps of its codes, wake, ac1 and thd runs.
 
 | figure | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| cutoff at code 1 (MHz) | 46 to 54 at tt | 49.63 | | |
-| passband gain at code 1 (dB) | -1 to 1 | -0.33 | -0.46 | -0.67 |
-| cutoff ratio, code 2 to code 1 | 1.88 to 2.12 | 1.999 | 1.995 | 2.002 |
-| cutoff ratio, code 3 to code 1 | 2.82 to 3.18 | 2.981 | 2.972 | 2.994 |
-| cutoff ratio, code 4 to code 1 | 3.76 to 4.24 | 3.938 | 3.922 | 3.963 |
-| cutoff ratio, code 5 to code 1 | 4.70 to 5.30 | 4.868 | 4.835 | 4.906 |
-| ripple at code 1 (dB) | at most 1 | 0.29 | 0.29 | 0.35 |
-| ripple at code 5 (dB) | at most 1.5 | 0.32 | 0.40 | 0.38 |
-| attenuation beyond 3 fc, code 1 (dB) | at least 22 | 37.7 | 37.6 | 37.2 |
-| attenuation beyond 3 fc, code 5 (dB) | at least 22 | 43.9 | 44.0 | 42.9 |
-| THD at 300 mVpp, 10 MHz, code 1 (dB) | at most -40 | -43.4 | -42.8 | -40.8 |
-| output swing of the THD run (mVpp) | at least 300 | 304.9 | 304.8 | 302.2 |
-| wake-up, worst of codes 1 and 5 (ns) | at most 500 | 130 | 144 | 105 |
-| start-up, worst of codes 1 and 5 (ns) | at most 1000 | 90 | 137 | 82 |
+| cutoff at code 1 (MHz) | 46 to 54 at tt | 49.81 | | |
+| passband gain at code 1 (dB) | -1 to 1 | -0.50 | -0.65 | -0.81 |
+| cutoff ratio, code 2 to code 1 | 1.88 to 2.12 | 2.012 | 2.006 | 2.016 |
+| cutoff ratio, code 3 to code 1 | 2.82 to 3.18 | 3.018 | 3.004 | 3.033 |
+| cutoff ratio, code 4 to code 1 | 3.76 to 4.24 | 4.011 | 3.981 | 4.041 |
+| cutoff ratio, code 5 to code 1 | 4.70 to 5.30 | 4.974 | 4.937 | 5.028 |
+| ripple at code 1 (dB) | at most 1 | 0.28 | 0.28 | 0.48 |
+| ripple at code 5 (dB) | at most 1.5 | 0.49 | 0.59 | 0.54 |
+| attenuation beyond 3 fc, code 1 (dB) | at least 22 | 37.6 | 37.5 | 37.2 |
+| attenuation beyond 3 fc, code 5 (dB) | at least 22 | 43.8 | 43.9 | 42.8 |
+| THD at 300 mVpp, 10 MHz, code 1 (dB) | at most -40 | -43.7 | -43.1 | -41.0 |
+| output swing of the THD run (mVpp) | at least 300 | 304.9 | 304.8 | 302.3 |
+| wake-up, worst of codes 1 and 5 (ns) | at most 500 | 129 | 139 | 105 |
+| code step from 1 to 5 (ns) | no row | 109 | 155 | 104 |
+| start-up, worst of codes 1 and 5 (ns) | at most 1000 | 88 | 128 | 81 |
 | latched codes after the kicks | 0 | 0 | 0 | 0 |
-| node L common-mode overshoot, code 5 (%) | at most 30 | 0.40 | 0.40 | 0.32 |
-| power at code 5 (mW) | at most 34 at tt | 31.4 | | |
-| power-down current (uA), stretch | at most 2 at fast | | | 3.9 |
-| output noise to 100 MHz, code 1 (uV rms) | budget 300, no row | 441 | 448 | 412 |
+| node L common-mode overshoot, code 5 (%) | at most 30 | 0.34 | 0.33 | 0.27 |
+| power at code 5 (mW) | at most 34 at tt | 31.6 | | |
+| power-down current (uA), stretch | at most 2 at fast | | | 5.4 |
+| output noise to 100 MHz, code 1 (uV rms) | budget 300, no row | 437 | 444 | 409 |
+| gain at codes 1 to 5 (dB) | target: within 0.5 dB of code 1 | -0.50, -0.72, -0.96, -1.20, -1.43 | -0.65, -1.00, -1.35, -1.69, -2.03 | -0.81, -0.97, -1.15, -1.34, -1.52 |
+| output common mode at codes 1 to 5 (mV) | target: 600 +- 20 | 598, 596, 594, 592, 590 | 602, 604, 605, 607, 608 | 597, 594, 591, 589, 586 |
+| lowest and highest output after pd falls (mV) | no row | 128 and 677 | 76 and 655 | 387 and 952 |
+| lowest and highest output after the code step (mV) | no row | 94 and 617 | 89 and 630 | 94 and 655 |
+| smallest Vds - Vdsat at rest, code 1 (mV) | target: at least 20 | 35 | -50 | -59 |
+| smallest Vds - Vdsat over the tone (mV) | target: at least 0 | 19 | -50 | -109 |
 | logic bench failures and unknown outputs | 0 | 0 and 0 | | |
 
-The mismatch bench at the slow corner gave 24 of 30 samples in that run, with cutoff deviations of at most 2.7% at code 1 and 2.4% at code 5 and no latch. The other six lose their operating point at code 5. That CI run took 2,238 s on 8 cores (2,107 s for the specification rows and 28 s for the planted faults), over the 30-minute aim, and a leftover simulation of an earlier, stopped CI run shared the cores for most of it.
+The gm_gyr configuration judges the drawn block alone on the gyr bench (one gm_gyr with the filter's loads at codes 1 and 5): DRC and LVS pass, and gm_ratio5, the excess phase at 250 MHz and the node L conductance are met at the three corners. In design runs of the gyr bench on the extracted block (signoff sim, 2026-12-23, commit 7cfa565) the node L conductance reads +0.004, +0.005 and +0.041 gm at tt, slow and fast, against 0 to 0.05.
 
-### Gain, common mode and noise breakdown
+The mismatch bench at the slow corner gave all 30 samples in that run, with cutoff deviations of at most 3.16% at code 1 and 2.64% at code 5 and no latch. The same 30 samples also ran once outside CI (doc/failures/mismatch-operating-point.rst). The gain spread over the codes (0.93, 1.38 and 0.71 dB) misses its 0.5 dB target, the headroom target is missed at slow (the irc cascode of the bias, which feeds rcomp) and at fast (the gyrator sink cascodes), and the noise is over its budget. The noise bench names the three largest device shares of the output noise power in its log: at fast in that run they are the PMOS sources M1 and M6 of the first unit of xt3 (3.5% each) and M1 of the first unit of xo1 (3.3%), and at tt the shares are 3.3, 3.3 and 3.0%. doc/failures gives the cause and the attempts of each. doc/corners.rst holds the eight corner cases and the crossings, misses included.
 
-The codes bench prints the passband gain at 1 MHz at every code, its largest move from code 1 (gain_spread_db) and the output common mode at every code (out_cm1_mv to out_cm5_mv). The design target is every code within 0.5 dB of code 1 and the output common mode within 20 mV of the load's 600 mV. The common mode target is met at the three corners. The gain spread is not, and doc/failures/output-gain-and-common-mode-with-code.rst gives the cause and the attempts. The figures come from signoff sim codes runs of 2026-12-23 at commit faa9d6b, transistors on the schematic.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| gain, codes 1 to 5 (dB) | -0.34, -0.57, -0.81, -1.04, -1.28 | -0.49, -0.83, -1.19, -1.53, -1.87 | -0.67, -0.83, -1.01, -1.19, -1.38 |
-| gain spread against code 1 (dB) | 0.94 | 1.39 | 0.71 |
-| output common mode, codes 1 to 5 (mV) | 598, 596, 595, 593, 592 | 602, 605, 606, 608, 610 | 597, 595, 593, 590, 588 |
-
-The wake bench prints the lowest and highest output voltage after pd falls (worst of codes 1 and 5) and after the step from code 1 to code 5. At tt they read 94 and 671 mV after the wake-up and 95 and 618 mV after the step (signoff sim wake, 2026-12-23, commit faa9d6b). The dip comes from the order in which the bias switches a unit on (doc/failures/wake-output-excursion.rst).
-
-The noise bench also prints the three largest device shares of the output noise power to 100 MHz and names the devices in its log. At tt (signoff sim noise, 2026-12-23, commit faa9d6b) the noise is 440.8 uV, and the three are the PMOS sources M1 and M6 of the first unit of xt3 (3.2% each) and M6 of the first unit of xo1 (2.9%). doc/failures/noise-over-budget.rst groups the rest.
+That CI run took 2,030 s on 8 cores (1,650 s for the filter's specification rows and 102 s for the planted faults), over the 30-minute aim. The mismatch bench is the largest part: in the run outside CI a sample took about 3.7 CPU minutes, since each code of the sample and of the nominal wakes from power-down in a 500 ns transient before its operating point. No other simulation of this project shared the cores.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
