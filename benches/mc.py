@@ -85,6 +85,22 @@ def run_code(folder, label, header, code, kick):
     return run
 
 
+def run_nominal(folder, header, code, sample):
+    """The nominal's ac, its operating point started from the sample's settled state.
+
+    The sample differs from the nominal only by its mismatch, so its end state is a close
+    start, and the nominal needs no wake-up transient of its own unless that start fails."""
+    run = folder / f"nominal{code}"
+    run.mkdir(exist_ok=True)
+    try:
+        simulate(run, "ac", header, code, 0, 0, nodesets(sample / "state.txt"))
+    except MeasureError:
+        (run / "ac.log").rename(run / "ac_from_sample.log")
+        print(f"note: {run.name}: no operating point from the sample's state, so the nominal wakes on its own")
+        return run_code(folder, "nominal", header, code, 0)
+    return run
+
+
 def cutoff(run):
     return measure.ac(*read_table(run / "ac.txt", ["frequency", "gain_db"]))["fc_mhz"]
 
@@ -97,8 +113,8 @@ def main():
     figures = {}
     kicks = []
     for code in CODES:
-        nominal = run_code(folder, "nominal", plain_header, code, 0)
         sample = run_code(folder, "sample", sample_header, code, 1)
+        nominal = run_nominal(folder, plain_header, code, sample)
         figures.update(measure.deviation(cutoff(nominal), cutoff(sample), f"fc{code}_dev_pct"))
         time, *columns = read_table(sample / "kick.txt", ["time", "v1d", "vld", "v3d"])
         kicks.append(measure.latch(time, dict(zip(["v1d", "vld", "v3d"], columns)), 4e-9, 0.01))

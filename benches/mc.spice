@@ -42,7 +42,7 @@ else
   wrdata ac.txt gain_db
   if kick > 0
     save inp inn xdut.nlp xdut.nln xdut.n3p xdut.n3n
-    tran 0.1n 100n
+    tran 0.2n 100n
     let v1d = v(inp) - v(inn)
     let vld = v(xdut.nlp) - v(xdut.nln)
     let v3d = v(xdut.n3p) - v(xdut.n3n)
