@@ -44,10 +44,11 @@ CORNER_SET = build/corners/code$(CODE)
 CORNER_RUNS = $(foreach case,$(CASES),$(foreach bench,$(AC) thd noise,$(CORNER_SET)/$(bench).$(case)))
 
 # crossings: fast at low supply, slow at high supply, and the passives of the other process
-# (slow_bcs and fast_wcs, which only the crossings configurations define), code 1
+# (slow_bcs and fast_wcs, which only the crossings configurations define); the filter at code 1,
+# the block benches gyr, term and lines at codes 1 and 5
 CROSSINGS = fast-1.08-85 slow-1.32-0 slow_bcs-1.08-0 fast_wcs-1.32-85
 CROSSING_SET = build/corners/crossings
-FILTER_CROSSING_RUNS = $(foreach case,$(CROSSINGS),$(foreach bench,ac1 thd,$(CROSSING_SET)/$(bench).$(case)))
+FILTER_CROSSING_RUNS = $(foreach case,$(CROSSINGS),$(foreach bench,ac1 thd term lines,$(CROSSING_SET)/$(bench).$(case)))
 GYR_CROSSING_RUNS = $(foreach case,$(CROSSINGS),$(CROSSING_SET)/gyr.$(case))
 CROSSING_RUNS = $(FILTER_CROSSING_RUNS) $(GYR_CROSSING_RUNS)
 # every case runs (-k) and the page lists the failed ones, before the target fails on them

@@ -30,6 +30,24 @@ FIGURES = [
     ("gyr", "go_l_rel", "node L conductance, code 1 (gm)", 4),
     ("gyr", "n1_cm_mv", "node 1 common mode (mV)", 0),
     ("gyr", "l_cm_mv", "node L common mode (mV)", 0),
+    ("term", "gm1_ms", "gm of the two output cells, code 1 (mS)", 3),
+    ("term", "gm_ratio5", "output gm ratio, code 5 to code 1", 3),
+    ("term", "phase_c1_deg", "output excess phase at 250 MHz, code 1 (degree)", 2),
+    ("term", "phase_c5_deg", "output excess phase at 250 MHz, code 5 (degree)", 2),
+    ("term", "load_loss_c1_db", "output current kept from the load, code 1 (dB)", 2),
+    ("term", "load_loss_c5_db", "output current kept from the load, code 5 (dB)", 2),
+    ("term", "n3_cm_mv", "node 3 common mode, termination alone (mV)", 0),
+    ("term", "out_cm_mv", "output common mode, output cells alone (mV)", 0),
+    ("lines", "vbp1_mv", "vbp of unit 1 (mV)", 0),
+    ("lines", "vcp1_mv", "vcp of unit 1 (mV)", 0),
+    ("lines", "vcn1_mv", "vcn of unit 1 (mV)", 0),
+    ("lines", "vcn5_mv", "vcn of unit 5 at code 5 (mV)", 0),
+    ("lines", "vbn_mv", "vbn (mV)", 0),
+    ("lines", "iref_pin_mv", "iref pin (mV)", 0),
+    ("lines", "i_bias_c1_ua", "bias supply current, code 1 (uA)", 1),
+    ("lines", "i_bias_c5_ua", "bias supply current, code 5 (uA)", 1),
+    ("lines", "r_comp_c1_ohm", "compensation resistance, code 1 (Ohm)", 3),
+    ("lines", "r_comp_c5_ohm", "compensation resistance, code 5 (Ohm)", 3),
 ]
 UNLISTED = {"headroom_devices"}
 
@@ -302,7 +320,7 @@ def write(out, corners, crossings):
         text += ["The crossings are ff at 1.08 V and 85 C, ss at 1.32 V and 0 C, and each process at its own supply and "
                  "temperature with the passives of the other. The passive crossings are corners of their own "
                  "(slow_bcs and fast_wcs) in signoff/lempf_crossings.toml and signoff/gm_gyr_crossings.toml, which include "
-                 "the sign-off configurations. The filter runs at code 1 and the gyr bench at codes 1 and 5. "
+                 "the sign-off configurations. The filter runs at code 1. The block benches run at codes 1 and 5: gyr (one gm_gyr with the loads of node L), term (the two output cells from node 3 into the next stage) and lines (bias and rcomp alone). "
                  + run_sentence(record, runs), ""]
         text += list_table(header, lines) + [""] + miss_sentences(missed, runs) + [""]
     else:
