@@ -25,3 +25,20 @@ bias must take part.
 
 The figures are from signoff sim noise runs at tt on 2026-12-23, commit
 8181073, transistors on the schematic.
+
+Reach of the budget
+-------------------
+
+At a fixed cutoff the output noise power of the ladder falls as the capacitors
+and every unit current grow together. Meeting 300 uV from 437 uV (CI run of
+commit 709bf33, tt, extracted gm_gyr) that way needs 2.1 times the capacitance
+and current, which puts the power at code 5 near 67 mW against the 34 mW row.
+
+At the same power the budget needs the PMOS sources almost silent. Without
+their share of 57% the figure would be about 290 uV. Their noise current
+follows their transconductance, so halving it at the same current needs twice
+the overdrive, another 0.19 V of Vsd. At slow the source sits 45 mV above its
+Vdsat with the output at 0.6 V, so the 1.08 V supply cannot give it, and source
+degeneration would take the same headroom. No cut was tried in the filter. The
+budget is therefore out of reach at this supply and power unless the topology
+changes, and the figure stays printed by the noise bench as it is.
