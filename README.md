@@ -73,7 +73,7 @@ The tests, which CI runs (build from source, pytest of the measurement code, the
 
 `make mc VDD=1.08` runs the mismatch bench at the slow, cold corner, and `make wake` runs the wake-up bench. Each run leaves its table in build/signoff/lempf.sim.BENCH/spec/table.md.
 
-`make -j3 corners CODE=n` repeats the AC, THD and noise runs at ss and ff, each at 1.08 and 1.32 V and at 0 and 85 C, and `make -j3 crossings` runs ac1, thd and the gyr bench of the extracted gm_gyr at the crossings of process, supply, temperature and passives. Every run has its own folder in build/corners, and both targets rewrite doc/corners.rst from all runs there. Neither is part of CI.
+`make -j3 corners CODE=n` repeats the AC, THD and noise runs at ss and ff, each at 1.08 and 1.32 V and at 0 and 85 C, and `make -j3 crossings` runs ac1, thd and the block benches at the crossings of process, supply, temperature and passives. The block benches are gyr (one extracted gm_gyr with the loads of node L), term (the two output cells from node 3 into the next stage's load) and lines (the bias and rcomp alone, with the line levels of a unit and the compensation resistance), each at codes 1 and 5. Every run has its own folder in build/corners, and both targets rewrite doc/corners.rst from all runs there. Neither is part of CI.
 
 ## Tools
 
