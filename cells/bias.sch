@@ -33,6 +33,11 @@ C {opin.sym} -500 475 0 0 {name=p26 lab=vcn2}
 C {opin.sym} -500 500 0 0 {name=p27 lab=vcn3}
 C {opin.sym} -500 525 0 0 {name=p28 lab=vcn4}
 C {opin.sym} -500 550 0 0 {name=p29 lab=vcn5}
+C {opin.sym} -700 450 0 0 {name=p38 lab=vcg1}
+C {opin.sym} -700 475 0 0 {name=p39 lab=vcg2}
+C {opin.sym} -700 500 0 0 {name=p40 lab=vcg3}
+C {opin.sym} -700 525 0 0 {name=p41 lab=vcg4}
+C {opin.sym} -700 550 0 0 {name=p42 lab=vcg5}
 C {opin.sym} -500 575 0 0 {name=p30 lab=vbn}
 C {opin.sym} -500 600 0 0 {name=p31 lab=irc}
 C {iopin.sym} -500 625 0 0 {name=p32 lab=n1p}
@@ -233,3 +238,19 @@ N 3280 640 3320 640 {}
 N 3400 640 3420 640 {}
 N 3420 640 3460 640 {}
 N 3420 640 3420 700 {}
+C {lab_pin.sym} -80 480 0 0 {name=l135 lab=vcg}
+C {lab_pin.sym} 80 480 0 1 {name=l136 lab=vcg1}
+C {lab_pin.sym} 420 480 0 0 {name=l137 lab=vcg}
+C {lab_pin.sym} 580 480 0 1 {name=l138 lab=vcg2}
+C {lab_pin.sym} 920 480 0 0 {name=l139 lab=vcg}
+C {lab_pin.sym} 1080 480 0 1 {name=l140 lab=vcg3}
+C {lab_pin.sym} 1420 480 0 0 {name=l141 lab=vcg}
+C {lab_pin.sym} 1580 480 0 1 {name=l142 lab=vcg4}
+C {lab_pin.sym} 1920 480 0 0 {name=l143 lab=vcg}
+C {lab_pin.sym} 2080 480 0 1 {name=l144 lab=vcg5}
+C {bias_vcn_gyrator.sym} 2500 0 0 0 {name=xg}
+C {lab_pin.sym} 2420 -40 0 0 {name=l145 lab=pgate}
+C {lab_pin.sym} 2420 -20 0 0 {name=l146 lab=pd}
+C {lab_pin.sym} 2420 0 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 2420 20 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 2580 -40 0 1 {name=l149 lab=vcg}

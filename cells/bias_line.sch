@@ -88,3 +88,21 @@ N 860 50 860 200 {}
 N 1020 140 1020 160 {}
 N 900 50 1020 50 {}
 N 1020 50 1020 80 {}
+T {gyrator vcn, as vcn} 1200 -260 0 0 0.3 0.3 {}
+C {ipin.sym} 1260 -120 0 0 {name=p11 lab=vcg}
+C {opin.sym} 1260 200 0 1 {name=p12 lab=vcg_line}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l22 lab=vcg}
+C {lab_pin.sym} 1180 0 0 0 {name=l23 lab=en}
+C {lab_pin.sym} 1220 30 0 1 {name=l24 lab=vcg_line}
+C {lab_pin.sym} 1220 0 0 1 {name=l25 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l26 lab=vcg}
+C {lab_pin.sym} 1380 0 0 0 {name=l27 lab=en_b}
+C {lab_pin.sym} 1420 30 0 1 {name=l28 lab=vcg_line}
+C {lab_pin.sym} 1420 0 0 1 {name=l29 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 110 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 80 0 1 {name=l30 lab=vcg_line}
+C {lab_pin.sym} 1580 110 0 0 {name=l31 lab=en_b}
+C {lab_pin.sym} 1620 140 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 1620 110 0 1 {name=l33 lab=vss}

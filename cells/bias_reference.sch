@@ -24,14 +24,12 @@ C {lab_pin.sym} 140 -300 0 0 {name=l2 lab=vdd}
 T {iref switch, wide for the low Vsg at slow} 220 -360 0 0 0.15 0.15 {}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=pd_b}
 C {lab_pin.sym} 180 -300 0 1 {name=l4 lab=pd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 30 0 1 {name=M4 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 30 0 1 {name=M4 l=1u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode gates 0.15 V above the mirror gate} 50 -190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M5 l=0.5u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -60 0 1 {name=l5 lab=vss}
-T {wide, low Vdsat for the high-swing diode} -360 -50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M6 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l6 lab=vss}
-T {reference, two 25 uA units, long L} -360 20 0 0 0.15 0.15 {}
+T {reference, two 25 uA units, long L, a plain diode because a cascode on it has no headroom at fast;} -360 20 0 0 0.15 0.15 {}
+T {7.5 um, not 8, to make up for its Vds of a whole Vgs against the mirrors} -360 35 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 30 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l7 lab=vss}
 T {footer, 3 mV drop, min L leaks least} -360 140 0 0 0.15 0.15 {}
@@ -53,7 +51,6 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} -80 -440 0 0 {name=x1 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 320 30 0 1 {name=l14 lab=vss}
 T {one unit for the pmos mirror} 360 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 480 -180 0 0 {name=l15 lab=pd_b}
-C {lab_wire.sym} 20 -30 0 0 {name=l16 lab=ref_mid}
 C {lab_wire.sym} 320 -30 0 0 {name=l17 lab=seed_mid}
 N -200 -440 -120 -440 {}
 N -40 -440 20 -440 {}
@@ -69,12 +66,9 @@ N 20 -250 20 -230 {}
 N 20 -230 20 -210 {}
 N 20 -150 20 -120 {}
 N 20 -120 20 -90 {}
-N 20 -30 20 0 {}
+N 20 -90 20 0 {}
 N 20 60 20 90 {}
 N 20 90 20 120 {}
-N 20 -230 -60 -230 {}
-N -60 -230 -60 -60 {}
-N -60 -60 -20 -60 {}
 N 20 -230 260 -230 {}
 N 260 -230 260 -300 {}
 N 20 -120 80 -120 {}

@@ -24,8 +24,8 @@ C {lab_pin.sym} 220 -330 0 0 {name=l9 lab=fp}
 C {lab_pin.sym} 180 -300 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 220 -270 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 220 -300 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M4 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode cascode, wide for a low Vdsat under the tone} 40 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M4 l=0.13u w=15.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode cascode, 15.6 um for a low Vdsat, since the sink stack has only the node voltage at fast} 40 -120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=vcn}
 C {lab_pin.sym} 20 -70 0 0 {name=l15 lab=dp}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=dp}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 20 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M6 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M6 l=0.13u w=15.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cross cascode} 240 -120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -130 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=vcn}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 720 -330 0 0 {name=l37 lab=fn}
 C {lab_pin.sym} 680 -300 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 720 -270 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 720 -300 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M11 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M11 l=0.13u w=15.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} 480 -100 0 0 {name=l42 lab=vcn}
 C {lab_pin.sym} 520 -70 0 0 {name=l43 lab=dn}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l45 lab=dn}
 C {lab_pin.sym} 480 0 0 0 {name=l46 lab=outn}
 C {lab_pin.sym} 520 30 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M13 l=0.13u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M13 l=0.13u w=15.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=l49 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l50 lab=vcn}
 C {lab_pin.sym} 720 -70 0 0 {name=l51 lab=xn}

@@ -3,9 +3,9 @@ set devices {
     source  pmos 46.8 0.3  6
     cascode pmos 26   0.13 4
     input   nmos 4.03 0.25 1
-    dcas    nmos 7.8  0.13 2
+    dcas    nmos 15.6 0.13 4
     diode   nmos 5.34 0.25 1
-    xcas    nmos 7.8  0.13 2
+    xcas    nmos 15.6 0.13 4
     cross   nmos 5.435 0.25 1
 }
 

@@ -5,15 +5,15 @@
 * control and bias
 xctrl code0 code1 code2 pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b vdd vss lempf_ctrl
 xbias vdd vss iref pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b
-+ vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn irc
++ vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vcg1 vcg2 vcg3 vcg4 vcg5 vbn irc
 + inp inn nlp nln n3p n3n bias
 xrcomp irc b1p b1n blp bln b3p b3n vss rcomp
 
-* gyrator: node 1 and node 3 into L, L back into 1 and 3
-xg1l vdd vss inp inn nln nlp vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
-xg3l vdd vss n3p n3n nlp nln vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
-xgl1 vdd vss nlp nln inp inn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
-xgl3 vdd vss nlp nln n3n n3p vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+* gyrator: node 1 and node 3 into L, L back into 1 and 3; its cascodes take the vcg lines
+xg1l vdd vss inp inn nln nlp vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
+xg3l vdd vss n3p n3n nlp nln vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
+xgl1 vdd vss nlp nln inp inn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
+xgl3 vdd vss nlp nln n3n n3p vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
 
 * terminations and the 2 gm output
 xt1 vdd vss inp inn inp inn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term
@@ -42,5 +42,12 @@ xw3p n3p vss cparasitic c=30f
 xw3n n3n vss cparasitic c=30f
 xwop outp vss cparasitic c=30f
 xwon outn vss cparasitic c=30f
+
+* gyrator cascode lines, about 150 um from the bias to the four gm_gyr
+xwg1 vcg1 vss cparasitic c=20f
+xwg2 vcg2 vss cparasitic c=20f
+xwg3 vcg3 vss cparasitic c=20f
+xwg4 vcg4 vss cparasitic c=20f
+xwg5 vcg5 vss cparasitic c=20f
 
 .ends lempf
