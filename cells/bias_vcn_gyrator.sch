@@ -17,7 +17,7 @@ C {lab_pin.sym} -20 -180 0 0 {name=l2 lab=pgate}
 C {lab_pin.sym} 20 -180 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l4 lab=vcg}
 C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R1 w=0.5e-6 l=7.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.3 V above the replica node, which sets the sink drains near half the node voltage} 50 -90 0 0 0.15 0.15 {}
+T {0.3 V above the replica node, which holds the sink drains near 0.22 V at every corner} 50 -90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -110 0 1 {name=l5 lab=vcg}
 C {lab_pin.sym} 20 -50 0 1 {name=l6 lab=rep_node}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=M2 l=0.13u w=15.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}

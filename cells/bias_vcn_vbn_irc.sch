@@ -80,7 +80,7 @@ N 20 190 160 190 {}
 N 160 190 420 190 {}
 N 420 190 920 190 {}
 C {sg13g2_pr/rppd.sym} 20 290 0 0 {name=R1 w=0.5e-6 l=23.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.3 V above the replica node, so the term sink drains sit between the node and the sink Vdsat} 50 280 0 0 0.15 0.15 {}
+T {0.3 V above the replica node, which holds the term sink drains near 0.24 V at every corner} 50 280 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 260 0 1 {name=l18 lab=vcn}
 C {lab_pin.sym} 20 320 0 1 {name=l19 lab=term_node}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -15,7 +15,7 @@ C {opin.sym} 700 -30 0 1 {name=p7 lab=vbp}
 C {iopin.sym} -100 250 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=vdd}
-T {short diode in moderate inversion, vdd - vcp 0.76 V at fast and 0.87 V at slow, a weak diode leaves the vbp replica cascode in triode at fast} 60 -210 0 0 0.15 0.15 {}
+T {short diode in moderate inversion, so vdd - vcp falls with temperature: 0.79 V at fast, 0.87 V at slow} 60 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=M2 l=0.25u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -180 0 1 {name=l2 lab=vdd}
 T {vcp off} 200 -130 0 0 0.15 0.15 {}

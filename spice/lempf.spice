@@ -9,7 +9,7 @@ xbias vdd vss iref pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b
 + inp inn nlp nln n3p n3n bias
 xrcomp irc b1p b1n blp bln b3p b3n vss rcomp
 
-* gyrator: node 1 and node 3 into L, L back into 1 and 3; its cascodes take the vcg lines
+* gyrator: node 1 and node 3 into L, L back into 1 and 3
 xg1l vdd vss inp inn nln nlp vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
 xg3l vdd vss n3p n3n nlp nln vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
 xgl1 vdd vss nlp nln inp inn vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr

@@ -9,6 +9,7 @@ cross-coupled half sees the tone on its gate.
 
 The cascodes are now 12 um wide, so their Vdsat is about 0.13 V, and vcn holds
 the sink drains near 0.25 V. The smallest Vds - Vdsat over the thd record is
-+14 mV at tt.
++14 mV at tt. The cascodes are 15.6 um now and take a vcn of their own
+(see Gyrator sink cascodes in triode at the fast corner).
 
 The figures are from transistors on the schematic, in design runs of 2026-12-23 (signoff sim and one-off ngspice decks kept outside the tree).

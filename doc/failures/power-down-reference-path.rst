@@ -10,10 +10,52 @@ power-down, but the reference mirror of the bench pulls the idle pin up to
 leaves through vdd and the rest through vss, and the bench counts the
 reference current with the supply.
 
-Not mended in this step. The switch needs a series NMOS with its gate on
-pd_b, which blocks the pin at any voltage, sized wide enough to pass 50 uA
-with little drop at the slow corner, where the pin sits near 0.65 V.
-
 The figures are from one signoff sim run of the pd bench at fast on
 2026-12-23 (commit 7cfa565, transistors, schematic), with a show of the MOS
 currents added to a copy of the deck outside the tree.
+
+Attempt: series NMOS on pd_b
+----------------------------
+
+An NMOS in series with the pin, its gate on pd_b, blocks the pin at any
+voltage in power-down. In operation its gate is at vdd and its source sits at
+the mirror input, near 0.6 V at slow, so it has about 0.45 V of gate drive
+against a threshold raised by 0.6 V of source-to-bulk bias. A one-off ngspice
+deck outside the tree (2026-12-23) drove the bench's cascode mirror into the
+switch, the pass pair of bias_reference and the reference diode, with
+L = 0.13 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - series NMOS width
+     - reference current at slow (ss, 1.08 V, 0 C)
+     - at ss, 1.08 V, 85 C
+     - at tt and fast
+   * - none (as drawn)
+     - 50.0 uA, pin at 0.68 V
+     - 50.0 uA
+     - 50.0 uA
+   * - 10 um
+     - 17.1 uA, pin at 1.77 V
+     - 34.5 uA
+     - 50.0 uA
+   * - 40 um
+     - 24.1 uA
+     - 44.7 uA
+     - 50.0 uA
+   * - 100 um
+     - 30.8 uA
+     - 49.2 uA
+     - 50.0 uA
+
+No width passes the reference at slow, because the switch works below its
+threshold there and the bench mirror leaves saturation instead. The switch was
+not kept. With the bias changes of commit ec3c85c the pd bench at fast reads
+5.37 uA (signoff sim, 2026-12-23, extracted gm_gyr), the same as before.
+
+A blocking switch needs more gate drive than vdd gives at the pin voltage. One
+way left is to drive the gate of the PMOS pass switch from the pin itself in
+power-down (a small PMOS from the pin to that gate, on while pd_b is low, with
+the n-wells of both on the pin), so that the gate follows the pin wherever the
+bench lifts it. That was not simulated.
