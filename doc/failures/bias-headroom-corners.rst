@@ -35,7 +35,9 @@ Results
 
 Vds - Vdsat at rest, code 1, with the extracted gm_gyr. Before is from
 signoff sim runs of ac1 at commit 4499ec5 (the circuits of the CI run of
-709bf33), after from the same runs at commit ec3c85c, 2026-12-23.
+709bf33), after from the same runs at commit ec3c85c, 2026-12-23. The cases at
+1.08 V and 85 C are ac1 runs with --at vdd=1.08 --at temp=85 on the slow and
+fast corners.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +47,7 @@ signoff sim runs of ac1 at commit 4499ec5 (the circuits of the CI run of
      - after
    * - irc cascode (bias_vcn_vbn_irc, M10)
      - -50 mV at slow, -156 mV at ss 1.08 V 85 C, -113 mV at ff 1.08 V 85 C
-     - removed, the irc source reads +131 mV at slow, IRC_SS85 at ss 1.08 V 85 C
+     - removed, the irc source reads +131 mV at slow, +51 mV at ss 1.08 V 85 C
    * - reference cascode (bias_reference, M5)
      - -32 mV at fast
      - removed, the reference diode reads +239 mV at tt
@@ -54,10 +56,10 @@ signoff sim runs of ac1 at commit 4499ec5 (the circuits of the CI run of
      - -21 mV at fast
    * - vcp sink (bias_vcp_vbp, M1)
      - +8 mV at slow, -54 mV at ss 1.08 V 85 C
-     - +24 mV at slow, VCP_SS85 at ss 1.08 V 85 C
+     - +24 mV at slow, -29 mV at ss 1.08 V 85 C
    * - vcn source (bias_vcn_vbn_irc, M1)
      - +17 mV at slow, -38 mV at ss 1.08 V 85 C
-     - +47 mV at slow, VCN_SS85 at ss 1.08 V 85 C
+     - +47 mV at slow, +10 mV at ss 1.08 V 85 C
    * - gm_term sink cascodes (on vcn)
      - -58 mV at fast
      - -27 mV at fast
@@ -70,6 +72,42 @@ read 3% lower at tt, 5% lower at slow and 1% lower at fast than before, which
 moves the cutoff at code 1 from 49.81 to 48.85 MHz at tt, together with the
 wider gyrator cascodes.
 
+The two corner cases at 1.08 V and 85 C, code 1, from ac1 and thd runs with
+--at vdd=1.08 --at temp=85. Before is make corners of commit 7ec052e, after
+is commit ec3c85c, 2026-12-23, both with the extracted gm_gyr.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.08 V, 85 C, before
+     - after
+     - ff, 1.08 V, 85 C, before
+     - after
+   * - smallest Vds - Vdsat at rest
+     - -155.5 mV
+     - -28.9 mV
+     - -113.0 mV
+     - -11.1 mV
+   * - smallest Vds - Vdsat over the tone
+     - -155.6 mV
+     - -32.8 mV
+     - -113.1 mV
+     - -68.7 mV
+   * - THD at 300 mVpp (limit -40 dB)
+     - -39.8 dB
+     - -40.8 dB
+     - -39.0 dB
+     - -41.0 dB
+   * - passband gain (limit -1 to 1 dB)
+     - -0.84 dB
+     - -0.95 dB
+     - -1.03 dB
+     - -0.97 dB
+
+Over the tone both cases end in the PMOS cascodes of the output cells, whose
+drain rises with the output while vcp stays put.
+
 What is left
 ------------
 
@@ -77,4 +115,8 @@ At fast the gm_term stacks on nodes 1 and 3 and the vbn and vcn replicas,
 which copy them, cannot all be saturated, because the node is 0.40 V and the
 sink and cascode need 0.42 V. The vbp replica cascode at -21 mV sits above
 them. At ss, 1.08 V, 85 C the vcp sink is a 1 um NMOS whose Vdsat of 0.24 V
-is set by the reference overdrive, so vcp cannot fall much below 0.26 V.
+is set by the reference overdrive, so vcp cannot fall much below 0.26 V, and
+the smallest figure of that case is this sink at -29 mV. At ff, 1.08 V, 85 C
+the smallest figures are the gm_term cascodes at -11 mV and the PMOS
+cascodes of the output cells at -10 mV, since vcp is set from vdd and the
+output sits at 0.6 V.
