@@ -5,8 +5,8 @@ Every sink half of gm_gyr is stacked under an NMOS cascode, and the stack has
 the node common mode to share. That voltage is the Vgs of the sink halves,
 0.48 V at tt, 0.54 V at slow and 0.40 V at fast. The sink halves need about
 0.20 V and the cascodes about 0.17 V, so at fast the stack has about 30 mV
-to spare, and the sink drains must sit within a few millivolts of the
-balance point.
+to spare, and the sink drains must sit within about 15 mV of the balance
+point.
 
 The gyrator cascodes now take a vcn of their own (vcg1 to vcg5, gated with
 the other lines of each unit). It comes from bias_vcn_gyrator, a replica of
@@ -15,9 +15,9 @@ node is a diode through the cascode, so it sits at the node common mode at
 every corner, and vcg is held 0.3 V above it by an rppd resistor that carries
 the replica current. The cascode Vgs and the node move together across
 corners, so the sink drains stay at 0.22 V at tt, slow and fast, where the
-weak diode of before left them at 0.27 V at fast. The diode and cross cascodes are 15.6 um
-(four fingers, half the density of before), which lowers their Vdsat at fast
-from 0.185 to 0.166 V.
+weak diode of before left them at 0.27 V at fast. The diode and cross
+cascodes are 15.6 um (four fingers, half the density of before), which lowers
+their Vdsat at fast from 0.185 to 0.166 V.
 
 Results
 -------
