@@ -41,6 +41,7 @@ FIGURES = [
     ("lines", "vbp1_mv", "vbp of unit 1 (mV)", 0),
     ("lines", "vcp1_mv", "vcp of unit 1 (mV)", 0),
     ("lines", "vcn1_mv", "vcn of unit 1 (mV)", 0),
+    ("lines", "vcg1_mv", "gyrator vcn of unit 1 (mV)", 0),
     ("lines", "vcn5_mv", "vcn of unit 5 at code 5 (mV)", 0),
     ("lines", "vbn_mv", "vbn (mV)", 0),
     ("lines", "iref_pin_mv", "iref pin (mV)", 0),

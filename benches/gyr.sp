@@ -6,12 +6,12 @@
 .include benches/blocks.spice
 
 * device under test, node 1 into node L as xg1l in the filter
-xdut vdd 0 n1p n1n nln nlp vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+xdut vdd 0 n1p n1n nln nlp vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
 
 * the other gyrator cells on node L
-xg3l vdd 0 n3p n3n nlp nln vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
-xgl1 vdd 0 nlp nln n1p n1n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
-xgl3 vdd 0 nlp nln n3n n3p vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 gm_gyr
+xg3l vdd 0 n3p n3n nlp nln vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
+xgl1 vdd 0 nlp nln n1p n1n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
+xgl3 vdd 0 nlp nln n3n n3p vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcg1 vcg2 vcg3 vcg4 vcg5 gm_gyr
 
 * terminations, which with the gyrator sinks set every common mode as in the filter
 xt1 vdd 0 n1p n1n n1p n1n vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vbn gm_term

@@ -22,10 +22,11 @@ op
 let vbp1_mv = 1000*v(vbp1)
 let vcp1_mv = 1000*v(vcp1)
 let vcn1_mv = 1000*v(vcn1)
+let vcg1_mv = 1000*v(vcg1)
 let vbn_mv = 1000*v(vbn)
 let iref_pin_mv = 1000*v(iref)
 let i_bias_c1_ua = -1e6*i(vdd)
-print vbp1_mv vcp1_mv vcn1_mv vbn_mv iref_pin_mv i_bias_c1_ua
+print vbp1_mv vcp1_mv vcn1_mv vcg1_mv vbn_mv iref_pin_mv i_bias_c1_ua
 
 * compensation resistance, codes 1 and 5
 ac lin 1 1meg 1meg
