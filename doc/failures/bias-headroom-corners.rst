@@ -120,3 +120,15 @@ the smallest figure of that case is this sink at -29 mV. At ff, 1.08 V, 85 C
 the smallest figures are the gm_term cascodes at -11 mV and the PMOS
 cascodes of the output cells at -10 mV, since vcp is set from vdd and the
 output sits at 0.6 V.
+
+One attempt on the gm_term stack at fast, after commit 6f93465: the sinks
+twice as wide (19.7 um, four fingers, same length) and the vbn and vcn
+replicas of the sink twice as wide, so every current and density ratio stays.
+The sink's Vdsat at fast fell only from 0.24 to 0.20 V, because at 0.5 um it
+runs in moderate inversion. The stack then needs 0.38 V of the node's 0.40 V.
+In ac1 runs at fast the sink read -11 mV and its cascode +33 mV, so the
+smallest figure moved only from -27 to -24 mV, while the wider replicas in the
+bias fell to +3.6 mV at tt (from +23.7 mV) and +17.9 mV at slow. The change was
+not kept. With 20 mV left for both devices at fast, the +20 mV target at rest
+is out of reach on nodes 1 and 3 without a lower sink Vdsat, which needs a
+shorter or much wider sink and a new output common-mode trim.
