@@ -239,6 +239,9 @@ wcs passives at 1.32 V and 85 C) ac1 and thd converged at every operating
 point and read the figures of the make crossings run on the same page (cutoff
 54.47 and 41.55 MHz, THD -41.8 and -42.7 dB).
 
+At code 5, ac5 and thd at ss 1.32 V 0 C also converged at every operating
+point (cutoff 240.5 MHz, THD -73.3 dB at 305.8 mVpp).
+
 The other benches (noise, codes, stab, wake, startup, power, pd and the
 mismatch bench) still reach their operating points by stepping, and were not
 changed or rerun.
