@@ -10,6 +10,9 @@ vpd pd_b 0 {vdd}
 iinp 0 inp dc 0 ac 1
 
 .control
+* operating point from a 1 us power-up transient, as in the ac benches
+optran 0 0 0 1n 1u 0
+
 noise v(outp,outn) iinp dec 40 1meg 1g 1
 setplot noise1
 let onoise = onoise_spectrum
