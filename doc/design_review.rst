@@ -108,8 +108,11 @@ S1 and S2.
      - Blocks the specification
      - The figure is taken from ngspice's show over every MOS device, after
        the operating point and at six phases of the tone, without names.
-       The headroom target itself is not reached at fast (see the note on
-       the gyrator sink cascodes at the fast corner).
+       The gyrator cascodes take a vcn of their own from a sink replica,
+       and the bias generators follow the nodes that they feed. The
+       headroom target is met at tt and slow and missed at fast, where the
+       gm_term stacks on nodes 1 and 3 have 0.40 V for 0.42 V of Vdsat (see
+       the notes on the gyrator sink cascodes and on the bias devices).
      - ac1, ac5 and thd print headroom_mv with the extracted gm_gyr
    * - L2
      - Mismatch samples at slow lost their operating point at code 5, and
@@ -117,7 +120,8 @@ S1 and S2.
      - Blocks the specification (yield rows)
      - Each code wakes from power-down in a transient whose end state seeds
        the ac run's operating point. A settling run that loses its step is
-       repeated at a finer step. The nominal runs ac only.
+       repeated at a finer step. The nominal runs ac only, from the
+       sample's settled state.
      - mc (yield rows) in CI, and the 30-sample run in the README
    * - L3
      - The model's block benches would run gm_gyr and gm_term in other
@@ -132,7 +136,9 @@ S1 and S2.
      - Each unit is two half-units with folding nodes of their own, in the
        schematic and the layout. The gm_gyr configuration adds the excess
        phase at 250 MHz and the node L conductance on the extracted block.
-       The layout fault that these rows should catch is not built yet.
+       A planted layout fault of the gm_gyr configuration (three contact
+       columns on every source and drain, which LVS passes) is caught by
+       the code 1 phase row.
      - gyr bench (gm_gyr configuration), codes and ac5 of the filter on the
        extracted gm_gyr
    * - L5
