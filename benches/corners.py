@@ -51,6 +51,8 @@ FIGURES = [
     ("lines", "r_comp_c5_ohm", "compensation resistance, code 5 (Ohm)", 3),
 ]
 UNLISTED = {"headroom_devices"}
+# block benches whose decks hold no gm_gyr, so their runs say nothing of how it was simulated
+WITHOUT_GYRATOR = {"term", "lines"}
 
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<changes>(?: \w+=\S+)*): (?P<figures>.*)$")
 FIGURE = re.compile(r"^(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
@@ -95,6 +97,11 @@ def parse_run(text, netlists=None):
         figures[figure[1]] = float(figure[2])
     changes = dict(item.split("=", 1) for item in match["changes"].split())
     last = text.rstrip().splitlines()[-1]
+    run = {"bench": match["bench"], "corner": match["corner"], "changes": changes, "figures": figures}
+    if match["bench"] in WITHOUT_GYRATOR:
+        if netlists is not None and any(netlists.glob("gm_gyr*.spice")) or re.search(r"\bgm_gyr\b", last):
+            raise RunError(f"bench {match['bench']} should hold no gm_gyr, but its run simulated one")
+        return run
     if netlists is not None:
         gyrator = gyrator_source(netlists)
     elif last.startswith("Not a sign-off. Extracted netlists"):
@@ -103,8 +110,7 @@ def parse_run(text, netlists=None):
         gyrator = "schematic"
     else:
         raise RunError(f"cannot tell how gm_gyr was simulated from: {last}")
-    return {"bench": match["bench"], "corner": match["corner"], "changes": changes,
-            "figures": figures, "gyrator": gyrator}
+    return run | {"gyrator": gyrator}
 
 
 def load_config(path, seen=()):

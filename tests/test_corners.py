@@ -155,3 +155,20 @@ def test_failed_runs_are_kept(tmp_path):
     assert cells["gm ratio, code 5 to code 1"] == ["not printed", "run failed"]
     text = corners.miss_sentences([], runs)
     assert text[-2].startswith("- thd at ss bcs, 1.08 V, 0 C: no figures")
+
+
+TERM_LOG = """term fast temp=85.0 vdd=1.08: n3_cm_mv=411.1, gm1_ms=1.1296, gm_ratio5=5.0029
+Not a sign-off. Schematic of bias, rcomp, gm_term, sg13g2_inv_1 and 6 more; runs in build/corners/crossings/term.fast-1.08-85/spec
+"""
+
+
+def test_block_bench_without_gyrator(tmp_path):
+    (tmp_path / "gm_term.schematic.spice").write_text("* netlist\n")
+    run = corners.parse_run(TERM_LOG, tmp_path)
+    assert "gyrator" not in run and run["figures"]["gm_ratio5"] == 5.0029
+
+
+def test_block_bench_that_simulated_a_gyrator(tmp_path):
+    (tmp_path / "gm_gyr.spice").write_text("* netlist\n")
+    with pytest.raises(corners.RunError):
+        corners.parse_run(TERM_LOG, tmp_path)
