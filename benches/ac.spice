@@ -5,9 +5,9 @@ iinp 0 inp dc 0 ac 0.5
 iinn 0 inn dc 0 ac -0.5
 
 .control
-* The operating point comes from a 1 us power-up transient at 1 ns steps, because gmin
-* and source stepping fail on the bias fast-charge timer and lose the point at some corners.
-optran 0 0 0 1n 1u 0
+* Source stepping first, then a 1 us power-up transient at 1 ns steps where it fails, because
+* either method alone loses the operating point at some corner cases; gmin stepping never converges.
+optran 1 0 1 1n 1u 0
 op
 let out_cm_mv = 1000*(v(outp) + v(outn))/2
 print out_cm_mv

@@ -10,8 +10,8 @@ vpd pd_b 0 {vdd}
 iinp 0 inp dc 0 ac 1
 
 .control
-* operating point from a 1 us power-up transient, as in the ac benches
-optran 0 0 0 1n 1u 0
+* operating point by source stepping or the power-up transient, as in the ac benches
+optran 1 0 1 1n 1u 0
 
 noise v(outp,outn) iinp dec 40 1meg 1g 1
 setplot noise1

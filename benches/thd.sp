@@ -11,8 +11,8 @@ iinp 0 inp dc 0 ac 0.5 sin(0 10u 10meg)
 iinn 0 inn dc 0 ac -0.5 sin(0 -10u 10meg)
 
 .control
-* operating point from a 1 us power-up transient, as in the ac benches
-optran 0 0 0 1n 1u 0
+* operating point by source stepping or the power-up transient, as in the ac benches
+optran 1 0 1 1n 1u 0
 
 * drive set from the gain at this corner, so the output is 300 mVpp or a little more whatever the load resistor
 ac lin 1 10meg 10meg
