@@ -20,10 +20,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=s
 C {lab_pin.sym} 20 -300 0 1 {name=l1 lab=vss}
 T {iref switch, carries it at fast} -300 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 30 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 140 -300 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 140 -300 0 0 {name=l2 lab=nwell}
 T {iref switch, wide for the low Vsg at slow} 220 -360 0 0 0.15 0.15 {}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=pd_b}
-C {lab_pin.sym} 180 -300 0 1 {name=l4 lab=pd}
+C {lab_pin.sym} 180 -300 0 1 {name=l4 lab=sgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 30 0 1 {name=M4 l=1u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode gates 0.15 V above the mirror gate} 50 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M6 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -52,6 +52,27 @@ C {lab_pin.sym} 320 30 0 1 {name=l14 lab=vss}
 T {one unit for the pmos mirror} 360 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 480 -180 0 0 {name=l15 lab=pd_b}
 C {lab_wire.sym} 320 -30 0 0 {name=l17 lab=seed_mid}
+T {iref switch gate and n-well at the higher of vdd and the pin, so the bench mirror cannot open the switch in power-down} 760 -500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 780 -400 0 0 {name=l31 lab=iref}
+C {lab_pin.sym} 820 -370 0 1 {name=l32 lab=nwell}
+C {lab_pin.sym} 820 -400 0 1 {name=l33 lab=nwell}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -400 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -430 0 1 {name=l34 lab=iref}
+C {lab_pin.sym} 940 -400 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 980 -370 0 1 {name=l36 lab=nwell}
+C {lab_pin.sym} 980 -400 0 1 {name=l37 lab=nwell}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -280 0 1 {name=l38 lab=nwell}
+C {lab_pin.sym} 780 -250 0 0 {name=l39 lab=pd_b}
+C {lab_pin.sym} 820 -220 0 1 {name=l40 lab=sgate}
+C {lab_pin.sym} 820 -250 0 1 {name=l41 lab=nwell}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -250 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -280 0 1 {name=l42 lab=sgate}
+C {lab_pin.sym} 940 -250 0 0 {name=l43 lab=pd_b}
+C {lab_pin.sym} 980 -220 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 980 -250 0 1 {name=l45 lab=vss}
 N -200 -440 -120 -440 {}
 N -40 -440 20 -440 {}
 N 20 -330 20 -350 {}

@@ -58,4 +58,19 @@ A blocking switch needs more gate drive than vdd gives at the pin voltage. One
 way left is to drive the gate of the PMOS pass switch from the pin itself in
 power-down (a small PMOS from the pin to that gate, on while pd_b is low, with
 the n-wells of both on the pin), so that the gate follows the pin wherever the
-bench lifts it. That was not simulated.
+bench lifts it. That was not simulated then.
+
+The second attempt is in the design. In power-down the gate of the pass switch
+and its n-well both sit at the higher of vdd and the pin: two 1 um PMOS
+devices connect the n-well to vdd or to the pin, whichever is higher, a third
+connects the gate to the n-well while pd_b is low, and an NMOS pulls the gate
+to vss once pd_b rises. Awake, the n-well is at vdd and the gate at vss as
+before. The pd bench at fast then reads 2.91 uA, of which 0.08 uA is the
+reference, so the switch no longer leaks and the rest is the filter's own
+leakage at ff and 85 C. The stretch target of 2 uA is still missed. The ac1
+run at slow is unchanged to 0.001 dB, and the wake-up at slow takes 149 ns
+instead of 130 ns, because the bench mirror now saturates with the pin near
+1.77 V and needs longer to pull it back. A 4 um n-well device from vdd made
+no difference. The figures are from signoff sim runs of pd at fast and of
+ac1 and wake at slow on 2026-12-24, on commit 9c80986 and its child with the
+change, extracted gm_gyr.
