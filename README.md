@@ -96,7 +96,7 @@ The tests, which CI runs (build from source, pytest of the measurement code, the
 | outp, outn | output | differential signal current into the next stage |
 | code0, code1, code2 | input | cutoff code; 0 acts as 1, and 6 or 7 act as 5 |
 | pd | input | power-down, active high |
-| iref | input | 50 uA reference current, sunk; in power-down it draws nothing only while the pin stays below vdd plus a PMOS threshold |
+| iref | input | 50 uA reference current, sunk; in power-down it draws nothing, also with the pin above vdd |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Layout of the tree
