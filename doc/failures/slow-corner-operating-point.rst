@@ -1,13 +1,15 @@
 Operating point lost at the slow corner
 =======================================
 
-The ac benches and the thd bench take their operating point from a power-up
-transient of 1 us at a 1 ns maximum step (``optran 0 0 0 1n 1u 0`` in the
-control section), and never from gmin or source stepping. The transient
-starts from zero on every node with every source at its value at time zero,
-so the bias powers up as on the chip: the fast-charge timer runs, the boost
-switches open and the filter settles. Its end state is the operating point of
-every analysis that follows, including the start of the thd transient.
+The ac, thd and noise benches reach their operating point by source stepping
+and, where that fails, by a power-up transient of 1 us at a 1 ns maximum step
+(``optran 1 0 1 1n 1u 0`` in the control section). gmin stepping is left out,
+because it fails at every case. The transient starts from zero on every node
+with every source at its value at time zero, so the bias powers up as on the
+chip: the fast-charge timer runs, the boost switches open and the filter
+settles. The other benches reach it by source stepping alone (gminsteps=0 in
+the options of signoff/lempf.toml), and the mismatch bench from its wake-up
+transient.
 
 First loss with the transistor bias
 -----------------------------------
@@ -250,3 +252,19 @@ The figures are from transistors with the extracted gm_gyr, in signoff sim
 runs of ac1, ac5 and thd on 2026-12-23 (commit 4499ec5 before and commit
 95647a9 after), and from one-off ngspice decks made from the ac1 deck of
 commit 4499ec5 and kept outside the tree.
+
+
+Transient alone at ff, 1.08 V, 0 C
+----------------------------------
+
+With the power-up transient as the only method (``optran 0 0 0``, commit
+9c80986), make corners lost ac1, thd and noise at ff, 1.08 V, 0 C: the
+transient stopped with 'timestep too small'. Source stepping converges there
+in 14 s (one-off op deck of that case). Source stepping now comes first and
+the transient second, and at ss, 1.32 V, 0 C the ac1 run falls back to the
+transient and reads the same figures to 0.0001 dB. The three runs of ff,
+1.08 V, 0 C on the Corners and crossings page were repeated with this change
+(commits 50de391 and 6cdafb5, make corners targets run one by one), while the
+page names the commit of the whole set, 9c80986. The run of noise at ss,
+1.08 V, 85 C was also repeated, at 9c80986, because the first one read a bias
+netlist that was being edited.
