@@ -30,3 +30,14 @@ level would also work, but costs current in every unit that is off. The
 figures are from the signoff sim wake run at tt on 2026-12-23
 (commit 8181073) and from one-off ngspice decks kept outside the tree,
 transistors on the schematic.
+
+With the gyrator's own cascode lines and the reworked bias generators, the CI
+run of commit 309d86d (extracted gm_gyr) reads a different wake-up. At tt the
+outputs now stay between 451 and 835 mV after pd falls, so the dip is gone,
+but they rise further: to 1155 mV at fast, 0.55 V above the rest level, where
+the run of commit 709bf33 read 952 mV. The step from code 1 to code 5 still
+dips to 74 to 81 mV at every corner. The cause of the rise was not traced, and
+nothing was cut in this step. The vcn lines of gm_term and gm_gyr now come
+from replicas whose level is set through an rppd resistor, so the order in
+which vbp and the two vcn lines reach their levels after pd falls has changed,
+and that order is where a repair would start.

@@ -21,43 +21,43 @@ LEMPF is the channel filter of a hard-disk read channel, a hard macro in IHP SG1
 
 ## Results
 
-Figures are from transistors. gm_gyr is simulated from its drawn layout (make layout's extracted netlist, fingers merged back into one device, all of Magic's capacitance), the other cells from their xschem netlists with the kit's junction estimates, and the top level keeps estimated wire loads for the routing between blocks. There is no behavioural model yet. Every figure below comes from the CI script (`.ci/run`) run in a fresh clone of commit 709bf33 with an empty HOME on 2026-12-23, which ended in SIGNOFF OPEN for the filter (22 of 29 specification items met, the other seven being the model and flow rows, both planted faults caught) and SIGNOFF PASS for gm_gyr. The noise figures come from the `make noise` step of that run, and the gain and common mode at every code, the wake extremes and the headroom from the post steps of its codes, wake, ac1 and thd runs.
+Figures are from transistors. gm_gyr is simulated from its drawn layout (make layout's extracted netlist, fingers merged back into one device, all of Magic's capacitance), the other cells from their xschem netlists with the kit's junction estimates, and the top level keeps estimated wire loads for the routing between blocks. There is no behavioural model yet. Every figure below comes from the CI script (`.ci/run`) run in a fresh clone of commit 309d86d with an empty HOME on 2026-12-24, which ended in SIGNOFF OPEN for the filter (22 of 29 specification items met, the other seven being the model and flow rows, both planted circuit faults caught) and SIGNOFF PASS for gm_gyr (its planted layout fault caught). The noise figures come from the `make noise` step of that run, and the gain and common mode at every code, the wake extremes and the headroom from the post steps and logs of its codes, wake, ac1 and thd runs.
 
 | figure | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| cutoff at code 1 (MHz) | 46 to 54 at tt | 49.81 | | |
-| passband gain at code 1 (dB) | -1 to 1 | -0.50 | -0.65 | -0.81 |
-| cutoff ratio, code 2 to code 1 | 1.88 to 2.12 | 2.012 | 2.006 | 2.016 |
-| cutoff ratio, code 3 to code 1 | 2.82 to 3.18 | 3.018 | 3.004 | 3.033 |
-| cutoff ratio, code 4 to code 1 | 3.76 to 4.24 | 4.011 | 3.981 | 4.041 |
-| cutoff ratio, code 5 to code 1 | 4.70 to 5.30 | 4.974 | 4.937 | 5.028 |
-| ripple at code 1 (dB) | at most 1 | 0.28 | 0.28 | 0.48 |
-| ripple at code 5 (dB) | at most 1.5 | 0.49 | 0.59 | 0.54 |
-| attenuation beyond 3 fc, code 1 (dB) | at least 22 | 37.6 | 37.5 | 37.2 |
-| attenuation beyond 3 fc, code 5 (dB) | at least 22 | 43.8 | 43.9 | 42.8 |
-| THD at 300 mVpp, 10 MHz, code 1 (dB) | at most -40 | -43.7 | -43.1 | -41.0 |
-| output swing of the THD run (mVpp) | at least 300 | 304.9 | 304.8 | 302.3 |
-| wake-up, worst of codes 1 and 5 (ns) | at most 500 | 129 | 139 | 105 |
-| code step from 1 to 5 (ns) | no row | 109 | 155 | 104 |
-| start-up, worst of codes 1 and 5 (ns) | at most 1000 | 88 | 128 | 81 |
+| cutoff at code 1 (MHz) | 46 to 54 at tt | 48.85 | | |
+| passband gain at code 1 (dB) | -1 to 1 | -0.56 | -0.72 | -0.71 |
+| cutoff ratio, code 2 to code 1 | 1.88 to 2.12 | 2.016 | 2.013 | 2.024 |
+| cutoff ratio, code 3 to code 1 | 2.82 to 3.18 | 3.033 | 3.019 | 3.058 |
+| cutoff ratio, code 4 to code 1 | 3.76 to 4.24 | 4.042 | 4.016 | 4.093 |
+| cutoff ratio, code 5 to code 1 | 4.70 to 5.30 | 5.029 | 4.987 | 5.116 |
+| ripple at code 1 (dB) | at most 1 | 0.31 | 0.31 | 0.41 |
+| ripple at code 5 (dB) | at most 1.5 | 0.49 | 0.58 | 0.41 |
+| attenuation beyond 3 fc, code 1 (dB) | at least 22 | 37.7 | 37.6 | 37.5 |
+| attenuation beyond 3 fc, code 5 (dB) | at least 22 | 43.7 | 43.8 | 42.9 |
+| THD at 300 mVpp, 10 MHz, code 1 (dB) | at most -40 | -43.9 | -42.9 | -43.0 |
+| output swing of the THD run (mVpp) | at least 300 | 304.8 | 304.6 | 303.8 |
+| wake-up, worst of codes 1 and 5 (ns) | at most 500 | 130 | 149 | 107 |
+| code step from 1 to 5 (ns) | no row | 107 | 161 | 102 |
+| start-up, worst of codes 1 and 5 (ns) | at most 1000 | 92 | 140 | 84 |
 | latched codes after the kicks | 0 | 0 | 0 | 0 |
-| node L common-mode overshoot, code 5 (%) | at most 30 | 0.34 | 0.33 | 0.27 |
-| power at code 5 (mW) | at most 34 at tt | 31.6 | | |
-| power-down current (uA), stretch | at most 2 at fast | | | 5.4 |
-| output noise to 100 MHz, code 1 (uV rms) | budget 300, no row | 437 | 444 | 409 |
-| gain at codes 1 to 5 (dB) | target: within 0.5 dB of code 1 | -0.50, -0.72, -0.96, -1.20, -1.43 | -0.65, -1.00, -1.35, -1.69, -2.03 | -0.81, -0.97, -1.15, -1.34, -1.52 |
-| output common mode at codes 1 to 5 (mV) | target: 600 +- 20 | 598, 596, 594, 592, 590 | 602, 604, 605, 607, 608 | 597, 594, 591, 589, 586 |
-| lowest and highest output after pd falls (mV) | no row | 128 and 677 | 76 and 655 | 387 and 952 |
-| lowest and highest output after the code step (mV) | no row | 94 and 617 | 89 and 630 | 94 and 655 |
-| smallest Vds - Vdsat at rest, code 1 (mV) | target: at least 20 | 35 | -50 | -59 |
-| smallest Vds - Vdsat over the tone (mV) | target: at least 0 | 19 | -50 | -109 |
+| node L common-mode overshoot, code 5 (%) | at most 30 | 0.43 | 0.38 | 0.40 |
+| power at code 5 (mW) | at most 34 at tt | 31.8 | | |
+| power-down current (uA), stretch | at most 2 at fast | | | 2.91 |
+| output noise to 100 MHz, code 1 (uV rms) | budget 300, no row | 431 | 434 | 413 |
+| gain at codes 1 to 5 (dB) | target: within 0.5 dB of code 1 | -0.56, -0.80, -1.04, -1.29, -1.53 | -0.72, -1.08, -1.44, -1.80, -2.15 | -0.71, -0.88, -1.08, -1.28, -1.48 |
+| output common mode at codes 1 to 5 (mV) | target: 600 +- 20 | 600, 599, 599, 599, 599 | 604, 608, 611, 614, 617 | 596, 593, 590, 587, 585 |
+| lowest and highest output after pd falls (mV) | no row | 451 and 835 | 106 and 639 | 537 and 1155 |
+| lowest and highest output after the code step (mV) | no row | 75 and 662 | 81 and 669 | 74 and 690 |
+| smallest Vds - Vdsat at rest, code 1 (mV) | target: at least 20 | 24 | 24 | -27 |
+| smallest Vds - Vdsat over the tone (mV) | target: at least 0 | 5 | 11 | -64 |
 | logic bench failures and unknown outputs | 0 | 0 and 0 | | |
 
-The gm_gyr configuration judges the drawn block alone on the gyr bench (one gm_gyr with the filter's loads at codes 1 and 5): DRC and LVS pass, and gm_ratio5, the excess phase at 250 MHz and the node L conductance are met at the three corners. In design runs of the gyr bench on the extracted block (signoff sim, 2026-12-23, commit 7cfa565) the node L conductance reads +0.004, +0.005 and +0.041 gm at tt, slow and fast, against 0 to 0.05.
+The gm_gyr configuration judges the drawn block alone on the gyr bench (one gm_gyr with the filter's loads at codes 1 and 5). In that run DRC and LVS pass, gm_ratio5 reads 4.97 to 4.99, the excess phase at 250 MHz at most 3.00 degrees, and the node L conductance +0.010, +0.011 and +0.027 gm at tt, slow and fast, against 0 to 0.05.
 
-The mismatch bench at the slow corner gave all 30 samples in that run, with cutoff deviations of at most 3.16% at code 1 and 2.64% at code 5 and no latch. The same 30 samples also ran once outside CI (doc/failures/mismatch-operating-point.rst). The gain spread over the codes (0.93, 1.38 and 0.71 dB) misses its 0.5 dB target, the headroom target is missed at slow (the irc cascode of the bias, which feeds rcomp) and at fast (the gyrator sink cascodes), and the noise is over its budget. The noise bench names the three largest device shares of the output noise power in its log: at fast in that run they are the PMOS sources M1 and M6 of the first unit of xt3 (3.5% each) and M1 of the first unit of xo1 (3.3%), and at tt the shares are 3.3, 3.3 and 3.0%. doc/failures gives the cause and the attempts of each. doc/corners.rst holds the eight corner cases and the crossings, misses included.
+The mismatch bench at the slow corner gave all 30 samples in that run, with cutoff deviations of at most 2.74% at code 1 and 1.99% at code 5 and no latch. Five settling runs lost their step at 1 ns and were repeated at 0.2 ns, as the bench's notes say. The gain spread over the codes (0.97, 1.43 and 0.77 dB) misses its 0.5 dB target, the headroom target is missed at fast (the gm_term stacks on nodes 1 and 3, with 0.40 V for 0.42 V of Vdsat), the noise is over its budget, and the output rises to 1.15 V after pd falls at fast. doc/failures gives the cause and the attempts of each. doc/corners.rst holds the eight corner cases and the crossings with the block benches, misses included.
 
-That CI run took 2,030 s on 8 cores (1,650 s for the filter's specification rows and 102 s for the planted faults), over the 30-minute aim. The mismatch bench is the largest part: in the run outside CI a sample took about 3.7 CPU minutes, since each code of the sample and of the nominal wakes from power-down in a 500 ns transient before its operating point. No other simulation of this project shared the cores.
+That CI run took 1,414 s on 8 cores (983 s for the filter's specification rows, 42 s for its planted faults and 172 s for the layout fault of gm_gyr), within the 30-minute aim, with no other simulation of this project on the cores. Three changes brought it down from 2,030 s: gmin stepping, which never converged on this circuit, is left out of every operating point; the mismatch nominal starts its operating point from the sample's settled state instead of its own wake-up transient; and the kicks run at a 0.2 ns step. In design runs on 2026-12-23 under shared load, before the ac and thd benches took the power-up transient as their second method, ac1 took 35 s at slow, thd 231 s at tt and one mismatch sample about 90 CPU seconds.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
