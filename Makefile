@@ -5,7 +5,7 @@ CELLS = gm_gyr gm_term rcomp bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all deps netlists logic sim corners crossings mc wake noise test check clean layout
+.PHONY: all deps netlists logic sim corners crossings mc wake noise flow test check clean layout
 
 all: netlists logic
 
@@ -111,6 +111,10 @@ layout: build/xschem/gm_gyr.spice
 	test -s build/layout/gm_gyr.gds
 	signoff extract signoff/gm_gyr.toml gm_gyr -D merged=
 	python3 layout/merge.py build/extracted/gm_gyr.spice build/layout/gm_gyr.merged.spice
+
+# the control logic through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
 
 test: deps
 	python3 -m pytest -q tests
