@@ -5,7 +5,7 @@ CELLS = gm_gyr gm_term rcomp bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all deps netlists logic sim corners crossings mc wake noise flow test check clean layout
+.PHONY: all deps netlists logic sim corners crossings mc wake noise flow datasheet test check clean layout
 
 all: netlists logic
 
@@ -115,6 +115,12 @@ layout: build/xschem/gm_gyr.spice
 # the control logic through the stock OpenROAD flow, in build/flow
 flow:
 	flow/run.sh
+
+# doc/datasheet.rst and its plots from the last signoff run of both configurations,
+# doc/corners.rst and the model records
+datasheet: deps
+	python3 -m pip install --quiet --no-cache-dir matplotlib
+	python3 doc/datasheet.py
 
 test: deps
 	python3 -m pytest -q tests
