@@ -5,9 +5,9 @@ CELLS = gm_gyr gm_term rcomp bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all deps netlists logic sim corners crossings mc wake noise test check clean layout
+.PHONY: all deps netlists logic models sim corners crossings mc wake noise model test check clean layout
 
-all: netlists logic
+all: netlists logic models
 
 # the measurement package that every bench's post step calls
 deps:
@@ -25,6 +25,15 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*_*.sch)
 	rm build/xschem/$*.raw.spice
 
 logic: build/syn/lempf_ctrl.spice
+
+# Verilog-A elements of the filter model, loaded by every simulation through [spice] osdi
+MODELS = transconductor capacitor
+
+models: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/syn/lempf_ctrl.spice: rtl/lempf_ctrl.sv syn/lempf_ctrl.ys syn/synth.sh
 	syn/synth.sh
