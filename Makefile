@@ -104,6 +104,23 @@ mc: all layout
 wake: all layout
 	$(SIM) wake --corner tt
 
+# the model bench at the three sign-off corners, each run in its own folder, then the records
+# that are too long for it (THD against level, noise spectrum), written to doc/model_records.csv
+MODEL_SET = build/model/runs
+MODEL_CORNERS = tt slow fast
+
+model: deps all layout
+	rm -rf $(MODEL_SET)
+	mkdir -p $(MODEL_SET)
+	status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIM) model --corner $$corner -j 1 --out $(MODEL_SET)/$$corner > $(MODEL_SET)/$$corner.log 2>&1 || status=1; \
+	  grep '^row ' $(MODEL_SET)/$$corner.log; \
+	  test -s $(MODEL_SET)/$$corner/spec/model/$$corner/parameters.csv || exit 1; \
+	done; \
+	python3 benches/model_records.py doc/model_records.csv --work $(MODEL_SET)/records \
+	  --source "make model at commit $$(git rev-parse --short HEAD)" \
+	  $(foreach corner,$(MODEL_CORNERS),--run $(corner)=$(MODEL_SET)/$(corner)) && exit $$status
+
 # signoff runs only the benches that a row uses, and no row reads the noise bench
 noise: all layout
 	for corner in tt slow fast; do \

@@ -243,14 +243,15 @@ def blocks(run, code, point):
 
 # model filter
 
-def model_deck(code, parameters, transient):
+def model_deck(code, parameters, transient, noise=None):
     fc = STEP * code
+    noise = noise or f"dec 40 1meg {2.2 * fc:g}"
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op",
                f"ac dec 40 1meg {2.2 * fc:g}", "let gain_db = db(i(vsensep) - i(vsensen))",
                f"wrdata model{code}.txt gain_db"]
     if code == 1:
-        control += [f"noise v(outp,outn) iinp dec 40 1meg {2.2 * fc:g}", "setplot previous",
+        control += [f"noise v(outp,outn) iinp {noise}", "setplot previous",
                     "let onoise = onoise_spectrum", f"wrdata model_noise{code}.txt onoise"]
     if transient:
         # the drive for 300 mVpp from the model's own gain at 10 MHz, then larger levels
