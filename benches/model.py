@@ -25,8 +25,11 @@ CODES = (1, 5)
 STEP = 50e6
 SPAN = 0.3
 FIT_SPAN = 0.15
+PROBE = 0.02
+CM_SPAN = 0.05
+MID = float(re.search(r"(?m)^vmid mid 0 (\S+)", (ROOT / "benches/fixture.spice").read_text())[1])
 THD_TARGET = -40.0
-THD_SCALES = (1, 1.5, 2, 3, 4, 5, 6, 8)
+THD_SCALES = (1, 1.25, 1.5, 1.75, 2, 2.5, 3)
 
 # positions in the filter: cell, input nodes and output nodes as in spice/lempf.spice
 POSITIONS = {
@@ -44,7 +47,7 @@ LADDER = {"c1": "xc1", "cl": "xcl", "c3": "xc3", "c2": "xc2"}
 WIRES = {"cw1": "inp", "cwl": "nlp", "cw3": "n3p", "cwo": "outp"}
 CLAMPS = {"ck1": ("inp", "inn"), "ckl": ("nlp", "nln"), "ck3": ("n3p", "n3n")}
 RCOMP = {"r1": ("b1p", "b1n"), "rl": ("blp", "bln"), "r3": ("b3p", "b3n")}
-UNITS = {"gm": "S", "vl": "V", "tau": "s", "go": "S", "gcm": "S", "cin": "F", "cout": "F", "noise": "A/sqrt(Hz)",
+UNITS = {"gm": "S", "vl": "V", "tau": "s", "go": "S", "gcm": "S", "gmc": "S", "k2": "A/V^2", "k2o": "A/V^2", "kc": "1/V", "cin": "F", "cout": "F", "noise": "A/sqrt(Hz)",
          "fcorner": "Hz"}
 
 
@@ -120,15 +123,15 @@ def block_deck(code, point):
     fc = STEP * code
     lines = [f".include {os.environ['SIGNOFF_NETLIST']}", "vdd vdd 0 {vdd}"]
     lines += [f"v{line} {line} 0 {point[line]:.9g}" for line in LINES]
-    lines += ["vsw sw 0 dc 0 ac 1", "vod od 0 dc 0 ac 0", "voc oc 0 dc 0 ac 0", ""]
-    measures = {"in": [], "out": [], "cm": []}
+    lines += ["vsw sw 0 dc 0 ac 1", "vic ic 0 dc 0 ac 0", "vod od 0 dc 0 ac 0", "voc oc 0 dc 0 ac 0", ""]
+    measures = {"in": [], "icm": [], "out": [], "cm": []}
 
     # each position with its pins forced to the filter's operating point
     for position, (cell, inputs, outputs) in POSITIONS.items():
         pins = {}
         for side, (node, sign) in zip("pn", ((inputs[0], "+"), (inputs[1], "-"))):
             pins[f"i{side}"] = f"{position}_i{side}"
-            lines.append(f"b{position}_i{side} {position}_di{side} 0 v={point[node]:.9g} {sign} 0.5*v(sw)")
+            lines.append(f"b{position}_i{side} {position}_di{side} 0 v={point[node]:.9g} {sign} 0.5*v(sw) + v(ic)")
             lines.append(f"v{position}_i{side} {position}_di{side} {position}_i{side} 0")
         for side, (node, sign) in zip("pn", ((outputs[0], "+"), (outputs[1], "-"))):
             lines.append(f"b{position}_o{side} {position}_do{side} 0 v={point[node]:.9g} {sign} 0.5*v(od) + v(oc)")
@@ -141,6 +144,7 @@ def block_deck(code, point):
         output = f"i(v{position}_op) - i(v{position}_on)"
         inward = f"i(v{position}_ip) - i(v{position}_in)"
         measures["in"] += [(f"{position}_y21", output), (f"{position}_y11", inward)]
+        measures["icm"] += [(f"{position}_yic", f"(i(v{position}_op) + i(v{position}_on))/2")]
         measures["out"] += [(f"{position}_y22", output)]
         measures["cm"] += [(f"{position}_ycm", f"(i(v{position}_op) + i(v{position}_on))/2")]
         lines.append("")
@@ -169,7 +173,7 @@ def block_deck(code, point):
 
     # analyses
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    drives = {"in": "vsw", "out": "vod", "cm": "voc"}
+    drives = {"in": "vsw", "icm": "vic", "out": "vod", "cm": "voc"}
     for label, source in drives.items():
         control += [f"alter @{other}[acmag] = {1 if other == source else 0}" for other in drives.values()]
         control.append(f"ac lin 100 {fc / 50:g} {2 * fc:g}")
@@ -179,10 +183,22 @@ def block_deck(code, point):
             names += [f"{name}_r", f"{name}_i"]
         for start in range(0, len(names), 8):
             control.append(f"wrdata {label}_{start // 8}.txt {' '.join(names[start:start + 8])}")
-    control += [f"alter @vsw[acmag] = 1", "alter @vod[acmag] = 0", "alter @voc[acmag] = 0",
-                f"dc vsw {-SPAN:g} {SPAN:g} 0.01"]
-    control += [f"let {position}_dc = i(v{position}_op) - i(v{position}_on)" for position in POSITIONS]
-    control.append(f"wrdata dc.txt {' '.join(f'{position}_dc' for position in POSITIONS)}")
+    control += [f"alter @{source}[acmag] = {int(source == 'vsw')}" for source in drives.values()]
+    control.append(f"dc vsw {-SPAN:g} {SPAN:g} 0.01")
+    for position in POSITIONS:
+        control += [f"let {position}_dc = i(v{position}_op) - i(v{position}_on)",
+                    f"let {position}_dcm = (i(v{position}_op) + i(v{position}_on))/2"]
+    control.append(f"wrdata dc.txt {' '.join(f'{position}_dc {position}_dcm' for position in POSITIONS)}")
+
+    # the differential current at a small fixed input against the input common mode
+    control += [f"alter @vsw[dc] = {PROBE:g}", f"dc vic {-CM_SPAN:g} {CM_SPAN:g} 0.01"]
+    control += [f"let {position}_dic = i(v{position}_op) - i(v{position}_on)" for position in POSITIONS]
+    control += [f"wrdata dcic.txt {' '.join(f'{position}_dic' for position in POSITIONS)}", "alter @vsw[dc] = 0"]
+
+    # the common-mode current against the differential output
+    control.append(f"dc vod {-SPAN:g} {SPAN:g} 0.01")
+    control += [f"let {position}_doc = (i(v{position}_op) + i(v{position}_on))/2" for position in POSITIONS]
+    control.append(f"wrdata dcod.txt {' '.join(f'{position}_doc' for position in POSITIONS)}")
     for position in POSITIONS:
         control += [f"noise v({position}_np,{position}_nn) vsw dec 10 1meg {2 * fc:g}",
                     "setplot previous", f"let {position}_noise = onoise_spectrum",
@@ -206,15 +222,24 @@ def blocks(run, code, point):
     body, measures = block_deck(code, point)
     simulate(run, f"blocks{code}", body)
     frequency, forward = read_columns(run, "in", measures)
+    _, inward = read_columns(run, "icm", measures)
     _, outward = read_columns(run, "out", measures)
-    _, common = read_columns(run, "cm", measures)
-    sweep, *currents = read_table(run / "dc.txt", ["v-sweep"] + [f"{position}_dc" for position in POSITIONS])
+    _, outcommon = read_columns(run, "cm", measures)
+    names = [f"{position}_{kind}" for position in POSITIONS for kind in ("dc", "dcm")]
+    sweep, *currents = read_table(run / "dc.txt", ["v-sweep"] + names)
+    currents = dict(zip(names, currents))
+    common, *shifted = read_table(run / "dcic.txt", ["v-sweep"] + [f"{position}_dic" for position in POSITIONS])
+    output, *loads = read_table(run / "dcod.txt", ["v-sweep"] + [f"{position}_doc" for position in POSITIONS])
 
     parameters = {}
-    for (position, _), current in zip(POSITIONS.items(), currents):
+    for position, current, load in zip(POSITIONS, shifted, loads):
         cell = fit.transconductor(frequency, forward[f"{position}_y21"], forward[f"{position}_y11"],
-                                  outward[f"{position}_y22"], common[f"{position}_ycm"], fc)
-        cell["vl"] = fit.compression(sweep, current, FIT_SPAN)["vl"]
+                                  outward[f"{position}_y22"], outcommon[f"{position}_ycm"], fc)
+        cell["vl"] = fit.compression(sweep, currents[f"{position}_dc"], FIT_SPAN)["vl"]
+        cell["gmc"] = fit.conductance(frequency, inward[f"{position}_yic"])
+        cell["k2"] = fit.even_order(sweep, currents[f"{position}_dcm"], FIT_SPAN)
+        cell["kc"] = fit.common_mode_gain(common, current)
+        cell["k2o"] = fit.even_order(output, load, FIT_SPAN)
         cell.update(fit.noise_fit(*read_table(run / f"noise_{position}.txt", ["frequency", f"{position}_noise"])))
         parameters.update({f"{name}_{position}": value for name, value in cell.items()})
 
@@ -265,7 +290,8 @@ def model_deck(code, parameters, transient, noise=None):
 .include {STDCELLS}
 .include {ROOT}/spice/lempf_model.spice
 .subckt lempf inp inn outp outn code0 code1 code2 pd iref vdd vss
-xmodel inp inn outp outn lempf_model {values}
+xmodel inp inn outp outn ref lempf_model {values}
+vref ref vss {MID:g}
 .ends lempf
 .include {ROOT}/benches/fixture.spice
 vdd vdd 0 {{vdd}}
@@ -313,6 +339,10 @@ def source(name):
             "go": f"{where}, differential y22 at fc/50", "gcm": f"{where}, common-mode y22 at fc/50",
             "cin": f"{where}, y11 at fc", "cout": f"{where}, differential y22 at fc",
             "vl": f"{where}, dc sweep, cubic fitted within +-{FIT_SPAN:g} V",
+            "gmc": f"{where}, common-mode output current for a common-mode input at fc/50",
+            "k2": f"{where}, dc sweep, common-mode output current, square term within +-{FIT_SPAN:g} V",
+            "k2o": f"{where}, dc sweep of the differential output, common-mode output current, square term within +-{FIT_SPAN:g} V",
+            "kc": f"{where}, dc sweep of the input common mode within +-{CM_SPAN:g} V at {PROBE:g} V differential",
             "noise": f"{where}, .noise from 1 MHz to 2 fc, white floor", "fcorner": f"{where}, .noise, flicker corner"}[stem]
 
 

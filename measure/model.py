@@ -80,6 +80,34 @@ def compression(voltage, current, span):
     return {"gm_dc": float(linear), "vl": float(-np.sign(cubic) * np.sqrt(linear / (3 * abs(cubic))))}
 
 
+def conductance(frequency, current):
+    """Real part of a transfer admittance at the lowest frequency."""
+    frequency, (current,) = _complex(frequency, current)
+    return float(current[0].real)
+
+
+def even_order(voltage, current, span):
+    """Square term of a current against a differential voltage, fitted within +-span with terms to the third order."""
+    voltage, current = _arrays(voltage, current)
+    _require(span > 0, "the span must be positive")
+    inside = np.abs(voltage) <= span * (1 + 1e-9)
+    _require(np.sum(inside) >= 5, "fewer than five points within the span")
+    _require(voltage[inside].min() < -0.9 * span and voltage[inside].max() > 0.9 * span,
+             "the sweep does not cover the span on both sides")
+    v, i = voltage[inside], current[inside]
+    basis = np.column_stack([np.ones_like(v), v, v ** 2, v ** 3])
+    return float(np.linalg.lstsq(basis, i, rcond=None)[0][2])
+
+
+def common_mode_gain(common, current):
+    """Relative change of a differential current per volt of input common mode, from a straight-line fit."""
+    common, current = _arrays(common, current)
+    _require(common[0] < 0 < common[-1], "the sweep does not straddle zero")
+    slope, offset = np.polyfit(common, current, 1)
+    _require(abs(offset) > 0, "no differential current at the centre of the sweep")
+    return float(slope / offset)
+
+
 def noise_fit(frequency, density):
     """White density and flicker corner of S(f) = S_w (1 + f_corner / f), fitted on the power density.
 

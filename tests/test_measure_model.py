@@ -199,3 +199,38 @@ def test_dynamic_range():
 @pytest.mark.parametrize("value, reference, expected", [(200.0, 100.0, 6.0206), (100.0, 200.0, -6.0206)])
 def test_ratio_db(value, reference, expected):
     assert fit.ratio_db(value, reference) == pytest.approx(expected, abs=1e-4)
+
+
+# common-mode terms
+
+@pytest.mark.parametrize("k2", [9.4e-4, -3e-4])
+def test_even_order_known_curve(k2):
+    voltage = np.linspace(-0.3, 0.3, 61)
+    current = 5e-6 + k2 * voltage ** 2 + 1e-5 * voltage ** 3
+    assert fit.even_order(voltage, current, 0.15) == pytest.approx(k2, rel=1e-6)
+
+
+def test_even_order_needs_the_span():
+    voltage = np.linspace(-0.1, 0.1, 21)
+    with pytest.raises(MeasureError):
+        fit.even_order(voltage, voltage ** 2, 0.15)
+
+
+@pytest.mark.parametrize("kc", [6.0, -2.0])
+def test_common_mode_gain_known_line(kc):
+    common = np.linspace(-0.05, 0.05, 11)
+    current = 25e-6 * (1 + kc * common)
+    assert fit.common_mode_gain(common, current) == pytest.approx(kc, rel=1e-9)
+
+
+def test_common_mode_gain_one_sided_sweep_fails():
+    common = np.linspace(0, 0.05, 6)
+    with pytest.raises(MeasureError):
+        fit.common_mode_gain(common, 1 + common)
+
+
+def test_conductance_takes_the_lowest_point():
+    frequency = grid()
+    current = 1.2e-3 / (1 + 2j * np.pi * frequency * 1e-9)
+    assert fit.conductance(frequency, pair(current)) == pytest.approx(1.2e-3 / (1 + (2 * np.pi * 1e6 * 1e-9) ** 2),
+                                                                      rel=1e-9)
