@@ -409,6 +409,13 @@ def main():
         if isinstance(value, float) and not name.startswith("dc_"):
             print(f"{name}_c{code} = {value:.6g}")
     print(f"note: model parameters, their units and where each came from are in {folder / 'parameters.csv'}")
+    print("note: NAME_POSITION_cCODE is a transconductor's parameter from its own block bench, with every pin "
+          "forced to the transistor filter's operating point at that corner and code and the bias lines at the "
+          "filter's own levels; gm, gmc, go and gcm at fc/50, cin and cout at fc, tau from the phase at fc and 2 fc, "
+          "vl, k2, k2o and kc from DC sweeps, noise and fcorner from .noise")
+    print("note: c1, cl, c3 and c2 are the cap_cmim instances of the top level, cw the wire loads and ck the "
+          "power-down clamps on each node, r and cb the compensation resistors of rcomp at the filter's irc, "
+          "all from AC at this corner")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -19,7 +19,7 @@ spec.loader.exec_module(model)
 
 from measure.table import MeasureError, read_table  # noqa: E402
 
-SCALES = tuple(float(f"{value:.4g}") for value in np.geomspace(0.25, 8, 16))
+SCALES = tuple(float(f"{value:.4g}") for value in np.geomspace(0.25, 3, 16))
 
 
 def parameters(run):
