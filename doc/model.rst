@@ -177,9 +177,9 @@ sign-off netlist, so gm_gyr is simulated from its extracted layout:
        imaginary part at fc
 
 Each node's total capacitance is the sum of the cap_cmim instances, the wire
-load, the clamp and the cells' own cin and cout on it. Each 1% of a node's
-capacitance moves the response near the band edge by about 0.22 dB, so none of
-them is left out. Every run writes parameters.csv in its folder with each
+load, the clamp and the cells' own cin and cout on it. None of them is left
+out, because the response near the band edge moves steeply with the node
+capacitance. Every run writes parameters.csv in its folder with each
 value, its unit and its source, and prints every value as NAME_cCODE = value.
 
 The table gives the values at tt (make model at commit 9dea6a5, extracted
