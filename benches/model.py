@@ -47,8 +47,8 @@ LADDER = {"c1": "xc1", "cl": "xcl", "c3": "xc3", "c2": "xc2"}
 WIRES = {"cw1": "inp", "cwl": "nlp", "cw3": "n3p", "cwo": "outp"}
 CLAMPS = {"ck1": ("inp", "inn"), "ckl": ("nlp", "nln"), "ck3": ("n3p", "n3n")}
 RCOMP = {"r1": ("b1p", "b1n"), "rl": ("blp", "bln"), "r3": ("b3p", "b3n")}
-UNITS = {"gm": "S", "vl": "V", "tau": "s", "go": "S", "gcm": "S", "gmc": "S", "k2": "A/V^2", "k2o": "A/V^2", "kc": "1/V", "cin": "F", "cout": "F", "noise": "A/sqrt(Hz)",
-         "fcorner": "Hz"}
+UNITS = {"gm": "S", "vl": "V", "tau": "s", "go": "S", "gcm": "S", "gmc": "S", "k2": "A/V^2", "k2o": "A/V^2",
+         "kc": "1/V", "cin": "F", "cout": "F", "noise": "A/sqrt(Hz)", "fcorner": "Hz"}
 
 
 def probe(node):
@@ -111,12 +111,12 @@ wrdata filter{code}.txt gain_db
 # block benches
 
 def capacitors():
-    """Capacitors of the filter's top level: ladder capacitors by instance, wire loads by node."""
+    """Capacitors of the filter's top level as (instance, plus, minus, model, parameters)."""
     text = (ROOT / "spice/lempf.spice").read_text()
     found = re.findall(r"(?m)^(x\w+)\s+(\S+)\s+(\S+)\s+(cap_cmim|cparasitic)\s+(.*?)\s*$", text)
     if not found:
         raise MeasureError("spice/lempf.spice holds no capacitor")
-    return [(name, plus, minus, model, parameters) for name, plus, minus, model, parameters in found]
+    return found
 
 
 def block_deck(code, point):
@@ -128,9 +128,7 @@ def block_deck(code, point):
 
     # each position with its pins forced to the filter's operating point
     for position, (cell, inputs, outputs) in POSITIONS.items():
-        pins = {}
         for side, (node, sign) in zip("pn", ((inputs[0], "+"), (inputs[1], "-"))):
-            pins[f"i{side}"] = f"{position}_i{side}"
             lines.append(f"b{position}_i{side} {position}_di{side} 0 v={point[node]:.9g} {sign} 0.5*v(sw) + v(ic)")
             lines.append(f"v{position}_i{side} {position}_di{side} {position}_i{side} 0")
         for side, (node, sign) in zip("pn", ((outputs[0], "+"), (outputs[1], "-"))):
@@ -222,13 +220,13 @@ def blocks(run, code, point):
     body, measures = block_deck(code, point)
     simulate(run, f"blocks{code}", body)
     frequency, forward = read_columns(run, "in", measures)
-    _, inward = read_columns(run, "icm", measures)
+    _, from_common = read_columns(run, "icm", measures)
     _, outward = read_columns(run, "out", measures)
     _, outcommon = read_columns(run, "cm", measures)
     names = [f"{position}_{kind}" for position in POSITIONS for kind in ("dc", "dcm")]
     sweep, *currents = read_table(run / "dc.txt", ["v-sweep"] + names)
     currents = dict(zip(names, currents))
-    common, *shifted = read_table(run / "dcic.txt", ["v-sweep"] + [f"{position}_dic" for position in POSITIONS])
+    input_common, *shifted = read_table(run / "dcic.txt", ["v-sweep"] + [f"{position}_dic" for position in POSITIONS])
     output, *loads = read_table(run / "dcod.txt", ["v-sweep"] + [f"{position}_doc" for position in POSITIONS])
 
     parameters = {}
@@ -236,9 +234,9 @@ def blocks(run, code, point):
         cell = fit.transconductor(frequency, forward[f"{position}_y21"], forward[f"{position}_y11"],
                                   outward[f"{position}_y22"], outcommon[f"{position}_ycm"], fc)
         cell["vl"] = fit.compression(sweep, currents[f"{position}_dc"], FIT_SPAN)["vl"]
-        cell["gmc"] = fit.conductance(frequency, inward[f"{position}_yic"])
+        cell["gmc"] = fit.conductance(frequency, from_common[f"{position}_yic"])
         cell["k2"] = fit.even_order(sweep, currents[f"{position}_dcm"], FIT_SPAN)
-        cell["kc"] = fit.common_mode_gain(common, current)
+        cell["kc"] = fit.common_mode_gain(input_common, current)
         cell["k2o"] = fit.even_order(output, load, FIT_SPAN)
         cell.update(fit.noise_fit(*read_table(run / f"noise_{position}.txt", ["frequency", f"{position}_noise"])))
         parameters.update({f"{name}_{position}": value for name, value in cell.items()})
