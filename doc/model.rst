@@ -23,11 +23,11 @@ Transconductor
 The element has the pins inp, inn, outp, outn and ref. With the differential
 input v_d = V(inp) - V(inn), the input common mode v_c = (V(inp) + V(inn))/2 -
 V(ref), the differential output v_od = V(outp) - V(outn) and the output common
-mode v_oc = (V(outp) + V(outn))/2 - V(ref), the lagged input x obeys
+mode v_oc = (V(outp) + V(outn))/2 - V(ref), the lagged input x obeys::
 
     x + tau dx/dt = v_d (1 - v_d^2 / (3 v_L |v_L|)) (1 + k_c v_c)
 
-and the current into the element at each output, to ref, is
+and the current into the element at each output, to ref, is::
 
     i(outp) = gm x / 2 + g_o v_od / 2 + g_cm v_oc + g_mc v_c + k_2 v_d^2 + k_2o v_od^2 + C_out dV(outp)/dt
     i(outn) = -gm x / 2 - g_o v_od / 2 + g_cm v_oc + g_mc v_c + k_2 v_d^2 + k_2o v_od^2 + C_out dV(outn)/dt
