@@ -5,9 +5,9 @@ CELLS = gm_gyr gm_term rcomp bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all deps netlists logic sim corners crossings mc wake noise flow datasheet test check clean layout
+.PHONY: all deps netlists logic models sim corners crossings mc wake noise model flow datasheet test check clean layout
 
-all: netlists logic
+all: netlists logic models
 
 # the measurement package that every bench's post step calls
 deps:
@@ -25,6 +25,15 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*_*.sch)
 	rm build/xschem/$*.raw.spice
 
 logic: build/syn/lempf_ctrl.spice
+
+# Verilog-A elements of the filter model, loaded by every simulation through [spice] osdi
+MODELS = transconductor capacitor
+
+models: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/syn/lempf_ctrl.spice: rtl/lempf_ctrl.sv syn/lempf_ctrl.ys syn/synth.sh
 	syn/synth.sh
@@ -94,6 +103,23 @@ mc: all layout
 
 wake: all layout
 	$(SIM) wake --corner tt
+
+# the model bench at the three sign-off corners, each run in its own folder, then the records
+# that are too long for it (THD against level, noise spectrum), written to doc/model_records.csv
+MODEL_SET = build/model/runs
+MODEL_CORNERS = tt slow fast
+
+model: deps all layout
+	rm -rf $(MODEL_SET)
+	mkdir -p $(MODEL_SET)
+	status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIM) model --corner $$corner -j 1 --out $(MODEL_SET)/$$corner > $(MODEL_SET)/$$corner.log 2>&1 || status=1; \
+	  grep '^row ' $(MODEL_SET)/$$corner.log; \
+	  test -s $(MODEL_SET)/$$corner/spec/model/$$corner/parameters.csv || exit 1; \
+	done; \
+	python3 benches/model_records.py doc/model_records.csv --work $(MODEL_SET)/records \
+	  --source "make model at commit $$(git rev-parse --short HEAD)" \
+	  $(foreach corner,$(MODEL_CORNERS),--run $(corner)=$(MODEL_SET)/$(corner)) && exit $$status
 
 # signoff runs only the benches that a row uses, and no row reads the noise bench
 noise: all layout
