@@ -4,6 +4,7 @@ CONFIG = signoff/lempf.toml
 CELLS = gm_gyr gm_term rcomp bias
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SIM = signoff sim $(CONFIG)
+MERGED = build/layout/gm_gyr.merged.spice
 
 .PHONY: all deps netlists logic sim corners crossings mc wake noise test check clean layout
 
@@ -31,7 +32,7 @@ build/syn/lempf_ctrl.spice: rtl/lempf_ctrl.sv syn/lempf_ctrl.ys syn/synth.sh
 
 # design runs, one corner each; each leaves its table in build/signoff/lempf.sim.BENCH/spec.
 # The filter benches simulate the extracted gm_gyr, so each target draws it first.
-sim: deps all layout
+sim: deps all $(MERGED)
 	$(SIM) ac1 --corner tt --at code=$(CODE)
 	$(SIM) thd --corner tt --at code=$(CODE)
 	$(SIM) noise --corner tt --at code=$(CODE)
@@ -62,7 +63,7 @@ case_run = status=0; signoff sim $(1) $(run_bench) --corner $(word 1,$(run_case)
 	  --at temp=$(word 3,$(run_case)) $(2) -j 1 --out $@ > $@.log 2>&1 || status=$$?; \
 	python3 benches/corners.py check $@.log --status $$status
 
-corners: deps all layout
+corners: deps all $(MERGED)
 	rm -rf $(CORNER_SET)
 	mkdir -p $(CORNER_SET)
 	python3 benches/corners.py record $(CORNER_SET) --start --code $(CODE) \
@@ -73,7 +74,7 @@ corners: deps all layout
 $(CORNER_RUNS):
 	$(call case_run,$(CONFIG),--at code=$(CODE))
 
-crossings: deps all layout
+crossings: deps all $(MERGED)
 	rm -rf $(CROSSING_SET)
 	mkdir -p $(CROSSING_SET)
 	python3 benches/corners.py record $(CROSSING_SET) --start --code 1 \
@@ -89,14 +90,14 @@ $(GYR_CROSSING_RUNS):
 
 .PHONY: $(CORNER_RUNS) $(CROSSING_RUNS)
 
-mc: all layout
+mc: all $(MERGED)
 	$(SIM) mc --corner slow --at vdd=$(VDD)
 
-wake: all layout
+wake: all $(MERGED)
 	$(SIM) wake --corner tt
 
 # signoff runs only the benches that a row uses, and no row reads the noise bench
-noise: all layout
+noise: all $(MERGED)
 	for corner in tt slow fast; do \
 	  $(SIM) noise --corner $$corner | tee build/noise.$$corner.log; \
 	  grep -q 'noise_uv=' build/noise.$$corner.log || exit 1; \
@@ -104,18 +105,23 @@ noise: all layout
 
 # Magic exits 0 even when the script fails, so the GDS is removed first and must come back.
 # The extraction runs without the merged netlist, which it is about to replace.
-layout: build/xschem/gm_gyr.spice
+$(MERGED): layout/gm_gyr.tcl layout/merge.py build/xschem/gm_gyr.spice
 	@mkdir -p build/layout
 	rm -f build/layout/gm_gyr.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gm_gyr.tcl < /dev/null
 	test -s build/layout/gm_gyr.gds
 	signoff extract signoff/gm_gyr.toml gm_gyr -D merged=
-	python3 layout/merge.py build/extracted/gm_gyr.spice build/layout/gm_gyr.merged.spice
+	python3 layout/merge.py build/extracted/gm_gyr.spice $@
+
+# the filter with the drawn gyrator in place
+layout: all $(MERGED)
+	$(SIM) ac1 --corner tt -j 1
+	$(SIM) thd --corner tt -j 1
 
 test: deps
 	python3 -m pytest -q tests
 
-check: all test layout noise
+check: all test $(MERGED) noise
 	signoff run $(CONFIG)
 	signoff run signoff/gm_gyr.toml
 
