@@ -16,6 +16,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 FAILED = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small)", re.I | re.M)
 STEP_LOST = re.compile(r"timestep too small", re.I)
 STATE = re.compile(r"^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)\s*$", re.M)
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 CODES = (1, 5)
 
 # the includes of the bench are relative to the project's root, so they are made absolute
@@ -101,8 +102,34 @@ def run_nominal(folder, header, code, sample):
     return run
 
 
-def cutoff(run):
-    return measure.ac(*read_table(run / "ac.txt", ["frequency", "gain_db"]))["fc_mhz"]
+def read_printed(path, names):
+    """Scalars that ngspice's print wrote as 'name = value' lines, each exactly once."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read the file ({error})") from None
+    values = {}
+    for name, value in PRINTED.findall(text):
+        if name in values:
+            raise MeasureError(f"{path}: {name} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} reads {value}") from None
+        if number != number or abs(number) == float("inf"):
+            raise MeasureError(f"{path}: {name} is not a finite number")
+        values[name] = number
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def response(run):
+    """Cutoff and passband gain of the ac run, output offset and common mode at its operating point."""
+    ac = measure.ac(*read_table(run / "ac.txt", ["frequency", "gain_db"]))
+    point = read_printed(run / "op.txt", ["offset_mv", "out_cm_mv"])
+    return {"fc_mhz": ac["fc_mhz"], "gain_db": ac["gain_db"], **point}
 
 
 def main():
@@ -111,15 +138,24 @@ def main():
     plain_header = nominal_header(sample_header)
 
     figures = {}
+    design = {}
     kicks = []
     for code in CODES:
-        sample = run_code(folder, "sample", sample_header, code, 1)
-        nominal = run_nominal(folder, plain_header, code, sample)
-        figures.update(measure.deviation(cutoff(nominal), cutoff(sample), f"fc{code}_dev_pct"))
-        time, *columns = read_table(sample / "kick.txt", ["time", "v1d", "vld", "v3d"])
+        sample_run = run_code(folder, "sample", sample_header, code, 1)
+        nominal_run = run_nominal(folder, plain_header, code, sample_run)
+        sample, nominal = response(sample_run), response(nominal_run)
+        figures.update(measure.deviation(nominal["fc_mhz"], sample["fc_mhz"], f"fc{code}_dev_pct"))
+
+        # design figures, which no row reads
+        for name, unit in (("gain", "db"), ("offset", "mv"), ("out_cm", "mv")):
+            design[f"{name}{code}_{unit}"] = sample[f"{name}_{unit}"]
+            design[f"{name}{code}_nominal_{unit}"] = nominal[f"{name}_{unit}"]
+
+        time, *columns = read_table(sample_run / "kick.txt", ["time", "v1d", "vld", "v3d"])
         kicks.append(measure.latch(time, dict(zip(["v1d", "vld", "v3d"], columns)), 4e-9, 0.01))
     figures["latched"] = sum(kick["latched"] for kick in kicks)
     figures["latch_shift_mv"] = max(kick["latch_shift_mv"] for kick in kicks)
+    figures.update(design)
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
 

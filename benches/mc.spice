@@ -37,6 +37,10 @@ if settle > 0
   tran 1n 500n 0 $limit
   wrnodev state.txt
 else
+  op
+  let offset_mv = 1000*(v(outp) - v(outn))
+  let out_cm_mv = 500*(v(outp) + v(outn))
+  print offset_mv out_cm_mv > op.txt
   ac dec 50 1meg 10g
   let gain_db = db(i(vsensep) - i(vsensen))
   wrdata ac.txt gain_db
