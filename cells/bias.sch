@@ -46,6 +46,7 @@ C {iopin.sym} -500 675 0 0 {name=p34 lab=nlp}
 C {iopin.sym} -500 700 0 0 {name=p35 lab=nln}
 C {iopin.sym} -500 725 0 0 {name=p36 lab=n3p}
 C {iopin.sym} -500 750 0 0 {name=p37 lab=n3n}
+T {n1p and n1n connect to nothing here since node 1 lost its clamps, and stay for the port list of the top level} -560 780 0 0 0.15 0.15 {}
 T {bias generators} -60 -200 0 0 0.3 0.3 {}
 T {unit lines} -60 250 0 0 0.3 0.3 {}
 T {code change, one for each line} -60 600 0 0 0.3 0.3 {}
@@ -91,8 +92,6 @@ C {lab_pin.sym} 1420 80 0 0 {name=l35 lab=vss}
 C {bias_clamps.sym} 2000 0 0 0 {name=xk}
 C {lab_pin.sym} 1920 -50 0 0 {name=l36 lab=pd}
 C {lab_pin.sym} 1920 -30 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 2080 -50 0 1 {name=l38 lab=n1p}
-C {lab_pin.sym} 2080 -30 0 1 {name=l39 lab=n1n}
 C {lab_pin.sym} 2080 -10 0 1 {name=l40 lab=nlp}
 C {lab_pin.sym} 2080 10 0 1 {name=l41 lab=nln}
 C {lab_pin.sym} 2080 30 0 1 {name=l42 lab=n3p}

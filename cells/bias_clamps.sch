@@ -4,14 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {clamps, filter nodes to ground in power-down} -60 -200 0 0 0.3 0.3 {}
+T {clamps, nodes L and 3 to ground in power-down} -60 -200 0 0 0.3 0.3 {}
+T {node 1 has no clamp, because its source holds it and a clamp would draw current from a live source} -60 -160 0 0 0.15 0.15 {}
 C {ipin.sym} -120 -80 0 0 {name=p1 lab=pd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 0 0 1 {name=l1 lab=vss}
-C {iopin.sym} 20 -50 0 1 {name=p2 lab=n1p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 0 0 1 {name=l2 lab=vss}
-C {iopin.sym} 180 -50 0 1 {name=p3 lab=n1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 0 0 1 {name=l3 lab=vss}
 C {iopin.sym} 340 -50 0 1 {name=p4 lab=nlp}
@@ -26,14 +21,8 @@ C {lab_pin.sym} 820 0 0 1 {name=l6 lab=vss}
 C {iopin.sym} 820 -50 0 1 {name=p7 lab=n3n}
 C {iopin.sym} -60 60 0 0 {name=p8 lab=vss}
 T {small, every one loads a filter node} -60 100 0 0 0.15 0.15 {}
-N 20 -30 20 -50 {}
-N -20 0 -20 -80 {}
 N -120 -80 -20 -80 {}
-N 20 30 20 60 {}
-N 180 -30 180 -50 {}
-N 140 0 140 -80 {}
 N -20 -80 140 -80 {}
-N 180 30 180 60 {}
 N 20 60 180 60 {}
 N 340 -30 340 -50 {}
 N 300 0 300 -80 {}
