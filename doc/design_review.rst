@@ -41,8 +41,9 @@ S1 and S2.
      - In power-down the bench holds node 1 at 0.6 V, so the input NMOS stay
        on and each PMOS source leaks alone across the supply.
      - Costs margin (stretch row)
-     - Nodes 1, L and 3 are clamped to vss, iref draws nothing, and the
-       bench reference mirror has its own supply.
+     - Nodes L and 3 are clamped to vss, iref draws nothing, and the
+       bench reference mirror has its own supply. Node 1 was clamped too
+       until D3.
      - pd at the fast corner (pd_current)
    * - R5
      - A code step joins gate lines parked at vdd to the vbp bus and turns

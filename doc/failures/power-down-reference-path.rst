@@ -74,3 +74,53 @@ instead of 130 ns, because the bench mirror now saturates with the pin near
 no difference. The figures are from signoff sim runs of pd at fast and of
 ac1 and wake at slow on 2026-12-24, on commit 9c80986 and its child with the
 change, extracted gm_gyr.
+
+Input pins in power-down
+------------------------
+
+The bias cell used to clamp node 1, which is the pair of input pins, to vss
+in power-down, as it still clamps nodes L and 3. The clamp pulled the pins
+down against the source, so the bench's 0.6 V source drove about 13 uA into
+each pin through its 50 kOhm resistor. The pd row counts only vdd and the
+reference, so its figure did not show that current, and a live upstream stage
+would have carried it.
+
+The node 1 clamps were meant to keep the source from holding node 1 up, which
+would leave each PMOS source of the input units as a lone off device across
+the supply. Without them the supply current in power-down rises by only
+0.01 uA, so the clamps saved no leakage and were dropped. Node 1 now rests
+near the source level and the pins draw about 0.5 uA each. The pd bench prints
+the current into each input pin (i_inp_ua, i_inn_ua) and the node 1 voltage
+(v_inp_mv, v_inn_mv) in power-down beside i_pd_ua.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - node 1 clamped
+     - node 1 free
+   * - supply current in power-down at fast (uA)
+     - 2.910
+     - 2.920
+   * - current into each input pin in power-down at fast (uA)
+     - 13.38
+     - 0.54
+   * - node 1 in power-down at fast (mV)
+     - 4.5
+     - 575.8
+   * - wake-up at tt, slow, fast (ns)
+     - 129.7, 149.2, 107.4
+     - 98.8, 150.8, 107.8
+   * - start-up at tt, slow, fast (ns)
+     - 91.8, 139.8, 84.0
+     - 91.8, 139.5, 84.0
+   * - lowest and highest output after pd falls at fast (mV)
+     - 537 and 1155
+     - 68 and 850
+
+The stability bench at tt reads no latch and 0.43% common-mode overshoot
+without the clamps. The figures are from signoff sim runs of pd at fast and of
+wake and startup at tt, slow and fast on 2026-12-24, on commit 64bb8dd with
+the clamps and commit 2644926 without them, and of stab at tt on commit
+2644926, all with the extracted gm_gyr and the other cells from their
+schematics.

@@ -41,3 +41,11 @@ nothing was cut in this step. The vcn lines of gm_term and gm_gyr now come
 from replicas whose level is set through an rppd resistor, so the order in
 which vbp and the two vcn lines reach their levels after pd falls has changed,
 and that order is where a repair would start.
+
+Without the node 1 clamps (commit 2644926) node 1 starts from the source
+level instead of 0 V when pd falls, and the wake-up reads differently again.
+After pd falls the outputs stay between 354 and 850 mV at tt, 97 and 639 mV at
+slow, and 68 and 850 mV at fast, so the rise at fast is gone and a dip to
+68 mV has taken its place. The step from code 1 to code 5 is unchanged (74 to
+81 mV at its lowest). These figures are from signoff sim runs of the wake
+bench at tt, slow and fast on 2026-12-24 (commit 2644926, extracted gm_gyr).
