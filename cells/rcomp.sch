@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {R C on each capacitor cancels the excess delay of the transconductors, about 35 ps} -40 -260 0 0 0.2 0.2 {}
+T {R C on each capacitor cancels about 12 ps of the 32 ps of transconductor excess delay at 250 MHz} -40 -260 0 0 0.2 0.2 {}
+T {(2.9 ohm with 4.35 pF on nodes 1 and 3, 4.04 pF on node L, at tt); the output pole takes the rest and trims fc at code 5} -40 -230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica, 20 uA puts the gates near 0.71 V, low enough for the irc source at 1.08 V} -60 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=irc}
@@ -12,7 +13,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=irc}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=640u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {3.3 ohm in triode, source at vss, kept low because the output pole already trims fc at code 5} 160 50 0 0 0.15 0.15 {}
+T {2.9 ohm in triode at tt (gate at 0.73 V), source at vss, kept low because the output pole already trims fc at code 5} 160 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=b1p}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=irc}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
