@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had only the
 specification and the plan. Each finding below holds a failing case that was
 worked by hand, the fix taken into the design, and the run that covers it.
 Two further cases came from a second reading of the plan and are listed as
-S1 and S2.
+S1 and S2. D1 to D4 came from a reading of the landed design with the drawn
+gyrator, its benches and the saved results of a clean-clone sign-off run of
+commit 309d86d.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +150,55 @@ S1 and S2.
      - The filter simulates make layout's netlist, with the fingers of each
        device merged back into one, and all of Magic's capacitance kept.
      - CI wall time in the README
+   * - D1
+     - The filter is pseudo-differential, so nothing removes differential
+       offset, and the output cells copy the offset of node 3 onto the
+       1 kOhm loads. Over 30 mismatch samples at ss, 1.08 V, 0 C the
+       output offset reaches 51 mV at code 1 and 86 mV at code 5, and the
+       output common mode moves by up to 69 mV at code 5, which no bench
+       printed.
+     - Costs margin (no row)
+     - The mc bench prints each sample's output offset and common mode at
+       codes 1 and 5 with the nominal's. Larger input and sink pairs or an
+       offset trim are left for later (see the note on the passband gain
+       margin).
+     - mc (offset1_mv, offset5_mv, out_cm1_mv, out_cm5_mv), no row
+   * - D2
+     - The gain at code 1 reads -0.95 dB at ss, 1.08 V, 85 C and -0.97 dB at
+       ff, 1.08 V, 85 C against the -1 dB limit, and 4 of 30 mismatch
+       samples at ss, 1.08 V, 0 C read -1.05 to -1.14 dB. The yield rows
+       judge only the cutoff and latching.
+     - Costs margin (gain row)
+     - The mc bench prints each sample's gain at 1 MHz at codes 1 and 5, and
+       the cause is recorded (the sink halves of gm_gyr). Larger sink halves
+       at the same W/L, with the skew recentred at the hot low-supply cases,
+       are left for later.
+     - mc (gain1_db, gain5_db), ac1 in make corners and make crossings
+   * - D3
+     - The node 1 clamps pulled the input pins to vss in power-down, so the
+       bench source drove 13.4 uA into each pin at fast, which the pd
+       figure does not count and a live upstream stage would carry.
+     - Wrong figure and interface hazard
+     - The node 1 clamps are dropped. The pins draw 0.54 uA each, node 1
+       rests at 576 mV, and the supply current is 2.92 uA against 2.91 uA
+       with the clamps.
+     - pd (i_inp_ua, i_inn_ua, v_inp_mv and v_inn_mv beside pd_current),
+       wake and startup at every corner
+   * - D4
+     - rcomp's note claimed that it cancels about 35 ps of excess delay, while
+       2.9 Ohm with 4.35 pF cancels about 12 ps of the 32 ps at 250 MHz.
+     - Comment contradicts the circuit
+     - The note gives the cancelled share from a tt operating point, and
+       that the output pole takes the rest and trims fc at code 5. The
+       resistors are not resized.
+     - gyr (excess phase rows of the gm_gyr configuration), codes and ac5
+
+The figures of D1 to D4 are transistor runs with gm_gyr from its extracted
+layout, from signoff sim on 2026-12-24. D1 and the samples of D2 are from the
+30-sample mc run at slow on commit ca8e9c2, and the nominal gains of D2 from
+ac1 runs at the two cases on commit efa1f32. D3 is from the pd runs at fast
+on commit 64bb8dd, with the clamps, and commit 2644926, without them. D4 is
+from the excess phase of the gyr bench at tt on commit 2644926 and from an
+operating point at tt in a copy of the ac1 deck of commit efa1f32. The notes
+on the passband gain margin and on the power-down reference path, and the
+text on rcomp's sheet, give the details.
