@@ -45,7 +45,7 @@ FILTER_NODES = ["inp", "inn", "nlp", "nln", "n3p", "n3n", "outp", "outn", "b1p",
 LINES = [f"{name}{unit}" for name in ("vbp", "vcp", "vcn", "vcg") for unit in range(1, 6)] + ["vbn", "irc", "pd"]
 LADDER = {"c1": "xc1", "cl": "xcl", "c3": "xc3", "c2": "xc2"}
 WIRES = {"cw1": "inp", "cwl": "nlp", "cw3": "n3p", "cwo": "outp"}
-CLAMPS = {"ck1": ("inp", "inn"), "ckl": ("nlp", "nln"), "ck3": ("n3p", "n3n")}
+CLAMPS = {"ckl": ("nlp", "nln"), "ck3": ("n3p", "n3n")}
 RCOMP = {"r1": ("b1p", "b1n"), "rl": ("blp", "bln"), "r3": ("b3p", "b3n")}
 UNITS = {"gm": "S", "vl": "V", "tau": "s", "go": "S", "gcm": "S", "gmc": "S", "k2": "A/V^2", "k2o": "A/V^2",
          "kc": "1/V", "cin": "F", "cout": "F", "noise": "A/sqrt(Hz)", "fcorner": "Hz"}

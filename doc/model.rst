@@ -109,8 +109,8 @@ with their outputs tied to their inputs terminate nodes 1 and 3 (t1, t3), and
 two equal output transconductors read node 3 into the output (o). C1, CL and
 C3 sit on the compensation resistance of rcomp, shunted by rcomp's own
 capacitance, on each side, C2 floats from node 1 to node 3 on each side, and
-each node carries its wire load and its power-down clamp as capacitors to
-ground. Every value is a parameter of the subcircuit.
+each node carries its wire load, and nodes L and 3 their power-down clamps, as
+capacitors to ground. Every value is a parameter of the subcircuit.
 
 The model bench places lempf_model in the fixture of the transistor benches
 (benches/fixture.spice: the 50 kOhm and 100 fF source, the 1 kOhm and 100 fF
@@ -137,7 +137,7 @@ sign-off netlist, so gm_gyr is simulated from its extracted layout:
    cascodes are in triode and the output conductance moves steeply with the
    output voltage.
 3. The same deck drives every cap_cmim and cparasitic instance of the top
-   level, the power-down clamps (bias_clamps at the filter's node voltages and
+   level, the power-down clamps of nodes L and 3 (bias_clamps at the filter's node voltages and
    pd) and rcomp (at the filter's irc and bottom-plate voltages).
 
 .. list-table::

@@ -12,7 +12,7 @@
 + gm_t3=1m vl_t3=1 tau_t3=0 go_t3=0 gcm_t3=0 gmc_t3=0 k2_t3=0 kc_t3=0 k2o_t3=0 cin_t3=0 cout_t3=0 noise_t3=0 fcorner_t3=0
 + gm_o=1m vl_o=1 tau_o=0 go_o=0 gcm_o=0 gmc_o=0 k2_o=0 kc_o=0 k2o_o=0 cin_o=0 cout_o=0 noise_o=0 fcorner_o=0
 + c1=4.5p cl=4.1p c3=4.5p c2=0.4p r1=1 rl=1 r3=1 cb1=0 cbl=0 cb3=0
-+ cw1=0 cwl=0 cw3=0 cwo=0 ck1=0 ckl=0 ck3=0
++ cw1=0 cwl=0 cw3=0 cwo=0 ckl=0 ck3=0
 
 * gyrator: node 1 and node 3 into L, L back into 1 and 3
 ng1l inp inn nln nlp ref gm_cell gm={gm_g1l} vl={vl_g1l} tau={tau_g1l} go={go_g1l} gcm={gcm_g1l}
@@ -64,7 +64,7 @@ nbln bln 0 cap_cell c={cbl}
 nb3p b3p 0 cap_cell c={cb3}
 nb3n b3n 0 cap_cell c={cb3}
 
-* wire loads and the power-down clamps
+* wire loads, and the power-down clamps of nodes L and 3
 nw1p inp 0 cap_cell c={cw1}
 nw1n inn 0 cap_cell c={cw1}
 nwlp nlp 0 cap_cell c={cwl}
@@ -73,8 +73,6 @@ nw3p n3p 0 cap_cell c={cw3}
 nw3n n3n 0 cap_cell c={cw3}
 nwop outp 0 cap_cell c={cwo}
 nwon outn 0 cap_cell c={cwo}
-nk1p inp 0 cap_cell c={ck1}
-nk1n inn 0 cap_cell c={ck1}
 nklp nlp 0 cap_cell c={ckl}
 nkln nln 0 cap_cell c={ckl}
 nk3p n3p 0 cap_cell c={ck3}
