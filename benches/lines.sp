@@ -1,9 +1,7 @@
 * bias and rcomp alone, the line levels of unit 1 and the compensation resistance, codes 1 and 5
 .include benches/blocks.spice
 
-* nodes 1, L and 3 exist only for the bias clamps, which are off while pd is low
-vtie1p n1p mid 0
-vtie1n n1n mid 0
+* nodes L and 3 exist only for the bias clamps, which are off while pd is low
 vtielp nlp mid 0
 vtieln nln mid 0
 vtie3p n3p mid 0

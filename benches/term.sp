@@ -14,9 +14,7 @@ xw3n n3n 0 cparasitic c=30f
 iinp 0 n3p dc 0 ac 0.5
 iinn 0 n3n dc 0 ac -0.5
 
-* nodes 1 and L exist only for the bias clamps, which are off while pd is low
-vtie1p n1p mid 0
-vtie1n n1n mid 0
+* node L exists only for the bias clamps, which are off while pd is low
 vtielp nlp mid 0
 vtieln nln mid 0
 

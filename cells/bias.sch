@@ -40,13 +40,10 @@ C {opin.sym} -700 525 0 0 {name=p41 lab=vcg4}
 C {opin.sym} -700 550 0 0 {name=p42 lab=vcg5}
 C {opin.sym} -500 575 0 0 {name=p30 lab=vbn}
 C {opin.sym} -500 600 0 0 {name=p31 lab=irc}
-C {iopin.sym} -500 625 0 0 {name=p32 lab=n1p}
-C {iopin.sym} -500 650 0 0 {name=p33 lab=n1n}
 C {iopin.sym} -500 675 0 0 {name=p34 lab=nlp}
 C {iopin.sym} -500 700 0 0 {name=p35 lab=nln}
 C {iopin.sym} -500 725 0 0 {name=p36 lab=n3p}
 C {iopin.sym} -500 750 0 0 {name=p37 lab=n3n}
-T {n1p and n1n connect to nothing here since node 1 lost its clamps, and stay for the port list of the top level} -560 780 0 0 0.15 0.15 {}
 T {bias generators} -60 -200 0 0 0.3 0.3 {}
 T {unit lines} -60 250 0 0 0.3 0.3 {}
 T {code change, one for each line} -60 600 0 0 0.3 0.3 {}

@@ -6,7 +6,7 @@
 xctrl code0 code1 code2 pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b vdd vss lempf_ctrl
 xbias vdd vss iref pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b
 + vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vcg1 vcg2 vcg3 vcg4 vcg5 vbn irc
-+ inp inn nlp nln n3p n3n bias
++ nlp nln n3p n3n bias
 xrcomp irc b1p b1n blp bln b3p b3n vss rcomp
 
 * gyrator: node 1 and node 3 into L, L back into 1 and 3
