@@ -33,7 +33,7 @@ class DatasheetError(Exception):
 
 def bench_figures(folder):
     """Every 'name = number' line that a bench run printed, its post step included."""
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
     if not logs:
         raise DatasheetError(f"{folder} holds no run log")
     figures = {}
@@ -384,13 +384,16 @@ def build_sheet(args):
     text += [f"Supply power at tt with the reference current charged at the filter supply, idle, from the power "
              f"bench of {lempf_run} (transistors).", ""]
     text += list_table(["code", "power (mW)"], power)
-    pd = runs["pd"]["fast"]
-    pd_lines = [["supply and reference current, pd high", number(pd["i_pd_ua"], 2), "uA"]]
-    for name, label, unit in (("i_inputs_ua", "current into inp and inn, pd high", "uA"),
-                              ("v_node1_mv", "inp and inn, pd high", "mV")):
-        if name in pd:
-            pd_lines.append([label, number(pd[name], 2 if unit == "uA" else 0), unit])
-    text += [f"In power-down at fast (ff, 1.32 V, 85 C), from the pd bench of {lempf_run} (transistors):", ""]
+    pd = {name: figure(runs, "pd", "fast", name) for name in ("i_pd_ua", "i_inp_ua", "i_inn_ua", "v_inp_mv", "v_inn_mv")}
+    pd_lines = [["supply and reference current, pd high", number(pd["i_pd_ua"], 2), "uA"],
+                ["current into inp, pd high", number(pd["i_inp_ua"], 2), "uA"],
+                ["current into inn, pd high", number(pd["i_inn_ua"], 2), "uA"],
+                ["inp, pd high", number(pd["v_inp_mv"], 0), "mV"],
+                ["inn, pd high", number(pd["v_inn_mv"], 0), "mV"]]
+    text += [f"In power-down at fast (ff, 1.32 V, 85 C), from the pd bench of {lempf_run} (transistors). The "
+             "input pins are not clamped in power-down, so the signal source holds them near its own level and "
+             "drives only a leakage current into the filter. The power-down row counts the supply and the "
+             "reference, not the input pins.", ""]
     text += list_table(["figure", "value", "unit"], pd_lines)
 
     text += section("Wake-up and code change")
