@@ -130,8 +130,16 @@ commit 309d86d.
      - The model's block benches would run gm_gyr and gm_term in other
        operating points and loads than the filter.
      - Costs margin (model rows)
-     - Left for the model, which is not built yet.
-     - model rows, pending
+     - The model bench runs one block bench per position in the filter
+       (the four gm_gyr, gm_term terminating node 1 and node 3, gm_term as
+       an output cell), each with every pin forced to the transistor
+       filter's own operating point at that corner and code and the bias
+       lines at the filter's levels. Each node's capacitance is the sum of
+       cap_cmim, the wire loads, the clamps and the cells' own input and
+       output capacitance.
+     - model (model_fc_code1, model_2fc_code1, model_fc_code5,
+       model_2fc_code5) at tt, slow and fast, worst 0.051 dB at slow, code 5
+       in make model of commit 9dea6a5
    * - L4
      - The 1 MHz gm ratio cannot see the wiring, and a folding node shared
        by the two ends of a row adds about 13 ps to unit A.
