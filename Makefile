@@ -110,7 +110,7 @@ wake: all $(MERGED)
 MODEL_SET = build/model/runs
 MODEL_CORNERS = tt slow fast
 
-model: deps all layout
+model: deps all $(MERGED)
 	rm -rf $(MODEL_SET)
 	mkdir -p $(MODEL_SET)
 	status=0; for corner in $(MODEL_CORNERS); do \
