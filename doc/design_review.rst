@@ -138,8 +138,8 @@ commit 309d86d.
        cap_cmim, the wire loads, the clamps and the cells' own input and
        output capacitance.
      - model (model_fc_code1, model_2fc_code1, model_fc_code5,
-       model_2fc_code5) at tt, slow and fast, worst 0.051 dB at slow, code 5
-       in make model of commit 9dea6a5
+       model_2fc_code5) at tt, slow and fast, worst 0.054 dB at slow, code 5
+       in make model of commit 5cc0527
    * - L4
      - The 1 MHz gm ratio cannot see the wiring, and a folding node shared
        by the two ends of a row adds about 13 ps to unit A.

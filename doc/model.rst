@@ -182,7 +182,7 @@ out, because the response near the band edge moves steeply with the node
 capacitance. Every run writes parameters.csv in its folder with each
 value, its unit and its source, and prints every value as NAME_cCODE = value.
 
-The table gives the values at tt (make model at commit 9dea6a5, extracted
+The table gives the values at tt (make model at commit 5cc0527, extracted
 gm_gyr). The gm of the four gyrator positions agree within 1.5% of each
 other, and so do those of the three gm_term positions.
 
@@ -282,7 +282,7 @@ and 5, the output noise of both integrated from 1 MHz to 2 fc at code 1, the
 model's THD of a 10 MHz tone at 300 mVpp differential output at code 1, and
 the dynamic range estimate, the model's 10 MHz output level for 1% THD down to
 its own output noise to 2 fc. The figures below come from ``make model`` at
-commit 9dea6a5 (signoff sim model at each corner, one ngspice thread, gm_gyr
+commit 5cc0527 (signoff sim model at each corner, one ngspice thread, gm_gyr
 from its extracted layout); the model figures are the model's, the transistor
 figures the filter's at transistor level.
 
@@ -307,12 +307,12 @@ figures the filter's at transistor level.
    * - err_fc_c5_db (dB)
      - at most 0.5
      - 0.038
-     - 0.050
+     - 0.053
      - 0.030
    * - err_2fc_c5_db (dB)
      - at most 2
      - 0.042
-     - 0.051
+     - 0.054
      - 0.034
    * - output noise to 2 fc, transistors (uV rms)
      -
@@ -327,7 +327,7 @@ figures the filter's at transistor level.
    * - noise_err_db (dB)
      - at most 1 (project row)
      - 0.0034
-     - 0.0036
+     - 0.0035
      - 0.0036
    * - THD at 300 mVpp, model (dB)
      - within 2 dB of the transistors (target)
@@ -355,8 +355,9 @@ The transistor THD figures are those of the thd bench at code 1, at 304.8,
 project's noise row hold at every corner. The THD target holds, with the model
 0.7 to 1.5 dB cleaner than the transistors. The dynamic range estimate misses
 the 50 dB stretch row at tt and slow, because the model reaches 1% THD at 362
-to 382 mVpp while its output noise is about 430 uV rms. The bench's command
-took 44, 56 and 31 s of one core at tt, slow and fast in that run.
+to 382 mVpp while its output noise is about 430 uV rms. In make model of
+commit 9dea6a5, before node 1 lost its clamps, the bench's command took 44, 56
+and 31 s of one core at tt, slow and fast.
 
 Records
 -------
