@@ -21,7 +21,7 @@ xr2 rd rd rg vddref sg13_lv_pmos w=40u l=0.5u ng=4
 xr3 rm rg vddref vddref sg13_lv_pmos w=40u l=1u ng=4
 xr4 iref rd rm vddref sg13_lv_pmos w=40u l=0.5u ng=4
 
-* control and bias, clamps on the bench's nodes 1, L and 3
+* control and bias, clamps on the bench's nodes L and 3
 xctrl code0 code1 code2 pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b vdd 0 lempf_ctrl
 xbias vdd 0 iref pd en1 en2 en3 en4 en5 en1_b en2_b en3_b en4_b en5_b
 + vbp1 vbp2 vbp3 vbp4 vbp5 vcp1 vcp2 vcp3 vcp4 vcp5 vcn1 vcn2 vcn3 vcn4 vcn5 vcg1 vcg2 vcg3 vcg4 vcg5 vbn irc
