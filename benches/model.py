@@ -66,6 +66,16 @@ def simulate(run, name, body):
     return log
 
 
+def fixture(code):
+    """Source, load, reference and drivers of the filter benches, awake at the code."""
+    return f""".include {ROOT}/benches/fixture.spice
+vdd vdd 0 {{vdd}}
+.param code={code}
+.include {ROOT}/benches/code.spice
+vpd pd_b 0 {{vdd}}
+.nodeset v(pd)=0"""
+
+
 # transistor filter
 
 def transistor(run, code):
@@ -79,12 +89,7 @@ def transistor(run, code):
 .include {ROOT}/spice/lempf.spice
 .include {ROOT}/build/syn/lempf_ctrl.spice
 .include {STDCELLS}
-.include {ROOT}/benches/fixture.spice
-vdd vdd 0 {{vdd}}
-.param code={code}
-.include {ROOT}/benches/code.spice
-vpd pd_b 0 {{vdd}}
-.nodeset v(pd)=0
+{fixture(code)}
 iinp 0 inp dc 0 ac 0.5
 iinn 0 inn dc 0 ac -0.5
 
@@ -291,12 +296,7 @@ def model_deck(code, parameters, transient, noise=None):
 xmodel inp inn outp outn ref lempf_model {values}
 vref ref vss {MID:g}
 .ends lempf
-.include {ROOT}/benches/fixture.spice
-vdd vdd 0 {{vdd}}
-.param code={code}
-.include {ROOT}/benches/code.spice
-vpd pd_b 0 {{vdd}}
-.nodeset v(pd)=0
+{fixture(code)}
 iinp 0 inp dc 0 ac 0.5 sin(0 0 10meg)
 iinn 0 inn dc 0 ac -0.5 sin(0 0 10meg)
 

@@ -62,10 +62,8 @@ def resistance(frequency, current):
     return float(1 / current[0].real)
 
 
-def compression(voltage, current, span):
-    """v_L of i = gm v (1 - v^2 / (3 v_L |v_L|)), fitted by least squares within +-span of a DC sweep.
-
-    A negative v_L stands for a characteristic that expands instead of compressing."""
+def _cubic(voltage, current, span):
+    """Coefficients of a polynomial to the third order, fitted by least squares within +-span of a DC sweep."""
     voltage, current = _arrays(voltage, current)
     _require(span > 0, "the span must be positive")
     inside = np.abs(voltage) <= span * (1 + 1e-9)
@@ -74,7 +72,14 @@ def compression(voltage, current, span):
              "the sweep does not cover the span on both sides")
     v, i = voltage[inside], current[inside]
     basis = np.column_stack([np.ones_like(v), v, v ** 2, v ** 3])
-    offset, linear, square, cubic = np.linalg.lstsq(basis, i, rcond=None)[0]
+    return np.linalg.lstsq(basis, i, rcond=None)[0]
+
+
+def compression(voltage, current, span):
+    """v_L of i = gm v (1 - v^2 / (3 v_L |v_L|)), fitted by least squares within +-span of a DC sweep.
+
+    A negative v_L stands for a characteristic that expands instead of compressing."""
+    offset, linear, square, cubic = _cubic(voltage, current, span)
     _require(linear > 0, "the slope at the origin is not positive")
     _require(abs(cubic) * span ** 2 > 1e-6 * linear, "no third-order term within the span")
     return {"gm_dc": float(linear), "vl": float(-np.sign(cubic) * np.sqrt(linear / (3 * abs(cubic))))}
@@ -88,15 +93,7 @@ def conductance(frequency, current):
 
 def even_order(voltage, current, span):
     """Square term of a current against a differential voltage, fitted within +-span with terms to the third order."""
-    voltage, current = _arrays(voltage, current)
-    _require(span > 0, "the span must be positive")
-    inside = np.abs(voltage) <= span * (1 + 1e-9)
-    _require(np.sum(inside) >= 5, "fewer than five points within the span")
-    _require(voltage[inside].min() < -0.9 * span and voltage[inside].max() > 0.9 * span,
-             "the sweep does not cover the span on both sides")
-    v, i = voltage[inside], current[inside]
-    basis = np.column_stack([np.ones_like(v), v, v ** 2, v ** 3])
-    return float(np.linalg.lstsq(basis, i, rcond=None)[0][2])
+    return float(_cubic(voltage, current, span)[2])
 
 
 def common_mode_gain(common, current):
