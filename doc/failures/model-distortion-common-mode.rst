@@ -28,4 +28,4 @@ held at the fixture's 0.6 V mid-level, so the model rests with every node at
 its reference and the common-mode terms leave the small-signal response alone.
 With them the model reads -44.7 dB at tt (signoff sim model on commit 0366772),
 within 0.8 dB of the transistors, and its dynamic range estimate falls to
-49.9 dB. doc/model.rst gives the figures at every corner.
+49.9 dB. The page Filter model gives the figures at every corner.
