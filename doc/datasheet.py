@@ -269,11 +269,14 @@ def row_lines(config_name, run, config, source):
         low, high = spread(numbers)
         typical = values.get("tt")
         item = run.items.get(name, {})
-        status = item.get("status", "")
+        status = {"pass": "met", "fail": "not met"}.get(item.get("status"), item.get("status", "not judged"))
         if row.get("stretch"):
-            status = "stretch, " + ("met" if status == "pass" else "not met")
+            status = "stretch, " + ("met" if item.get("status") == "pass" else "not met")
         decimals = 3 if max(abs(low), abs(high)) < 10 else 1
-        lines.append([row.get("about", name), limit_text(row), number(low, decimals), number(typical, decimals),
+        limit = limit_text(row)
+        if row["figure"].split(".")[0] in ("logic", "flow"):
+            limit = limit.replace(" at tt only", "")
+        lines.append([row.get("about", name), limit, number(low, decimals), number(typical, decimals),
                       number(high, decimals), row.get("unit", ""), status, source(row)])
     return lines
 
@@ -297,6 +300,8 @@ def build_sheet(args):
 
     def source(row):
         bench = row["figure"].split(".")[0]
+        if row["figure"] == "model.dr_db":
+            return "model"
         if bench == "model":
             return "model against transistors"
         if bench == "logic":
@@ -416,6 +421,8 @@ def build_sheet(args):
     text += mismatch_section(lempf, lempf_run)
     text += noise_section(args, runs, records, lempf_run, model_run, relative)
 
+    text += beyond_section()
+
     text += section("The gm_gyr transconductor")
     text += [f"gm_gyr is the drawn core of the filter. Its five units are placed common-centroid in rows of "
              f"the kit's own MOS generators. The block measures {gyr_width:.1f} um by {gyr_height:.1f} um. "
@@ -431,12 +438,25 @@ def build_sheet(args):
              "The area of gm_term, rcomp, bias and the control logic is not drawn and not given here.", ""]
 
     text += section("Limits of the model")
-    text += ["The model is a linear transconductor with one cubic term and one excess-delay pole, so it "
-             "reproduces the response and the low-order distortion at the transistor operating point of its own "
-             "corner and code only. It has no bias network, no power-down, wake-up or code change, no mismatch "
+    text += ["The model's transconductor has one cubic term, one excess-delay pole and a few common-mode terms, "
+             "fitted at the transistor operating point of one corner and code, so it reproduces the response and "
+             "the low-order distortion there only. It has no bias network, no power-down, wake-up or code change, no mismatch "
              "and no slewing. Its parameters come from block benches at tt, slow and fast and are not valid "
              "between or beyond them. The page Filter model, section Limits, gives the details.", ""]
     return "\n".join(text).rstrip() + "\n"
+
+
+def beyond_section():
+    """The misses that the corners page lists for the cases beyond the sign-off corners."""
+    page = (ROOT / "doc/corners.rst").read_text()
+    misses = re.findall(r"(?m)^- (.+ at .+: .+)$", page)
+    text = section("Beyond the sign-off corners")
+    text += [f"{corner_runs()} ran ac1, thd and noise at ss and ff, each at 1.08 and 1.32 V and at 0 and 85 C, and "
+             "the crossings of process, supply, temperature and passives on the filter and its block benches "
+             "(transistors, extracted gm_gyr). The page Corners and crossings gives every figure. "
+             + ("The figures outside their rows there are:" if misses else "Every figure there meets its rows."), ""]
+    text += [f"- {miss}" for miss in misses]
+    return text + ([""] if misses else [])
 
 
 def mismatch_section(lempf, lempf_run):
@@ -472,7 +492,8 @@ def noise_section(args, runs, records, lempf_run, model_run, relative):
     text += [f"Output noise is integrated to twice the cutoff at code 1 (100 MHz). The transistor figure is "
              f"ngspice .noise on the whole filter and the model figure .noise on the model, both from the model "
              f"bench of {lempf_run}. The model's THD at the THD row's 300 mVpp and its dynamic range from the "
-             "1% THD output level down to that noise come from the same bench.", ""]
+             "1% THD output level down to that noise come from the same bench, and the transistor THD from the "
+             "thd bench of the same run. No row limits the noise, and the dynamic range is a stretch row.", ""]
     lines = []
     for label, name, decimals in (("output noise, transistors (uV rms)", "noise_transistor_uv", 0),
                                   ("output noise, model (uV rms)", "noise_model_uv", 0),
