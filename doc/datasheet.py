@@ -383,6 +383,12 @@ def build_sheet(args):
     ac = [[CORNER_NAMES[corner]] + [number(figure(runs, "codes", corner, f"ratio{code}"), 3) for code in range(2, 6)]
           for corner in CORNERS]
     text += list_table(["corner", "fc2 / fc1", "fc3 / fc1", "fc4 / fc1", "fc5 / fc1"], ac)
+    text += ["The passband gain and the output common mode at every code, from the same runs. No row limits "
+             "them beyond the gain row at code 1.", ""]
+    codes = [[f"code {code}"] + [f"{number(figure(runs, 'codes', corner, f'gain{code}_db'), 2)} dB, "
+                                 f"{number(figure(runs, 'codes', corner, f'out_cm{code}_mv'), 0)} mV" for corner in CORNERS]
+             for code in range(1, 6)]
+    text += list_table(["code", "tt", "slow", "fast"], codes)
 
     text += section("Power")
     power = [[f"code {code}", number(figure(runs, "power", "tt", f"p{code}_mw"), 1)] for code in range(1, 6)]
