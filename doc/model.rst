@@ -341,7 +341,7 @@ figures the filter's at transistor level.
      - -43.0
    * - output for 1% THD, model (mVpp)
      -
-     - 382
+     - 383
      - 362
      - 379
    * - dr_db, model estimate (dB)
@@ -355,7 +355,7 @@ The transistor THD figures are those of the thd bench at code 1, at 304.8,
 project's noise row hold at every corner. The THD target holds, with the model
 0.7 to 1.5 dB cleaner than the transistors. The dynamic range estimate misses
 the 50 dB stretch row at tt and slow, because the model reaches 1% THD at 362
-to 382 mVpp while its output noise is about 430 uV rms. In make model of
+to 383 mVpp while its output noise is about 430 uV rms. In make model of
 commit 9dea6a5, before node 1 lost its clamps, the bench's command took 44, 56
 and 31 s of one core at tt, slow and fast.
 
