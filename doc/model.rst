@@ -351,11 +351,15 @@ figures the filter's at transistor level.
      - 50.2
 
 The transistor THD figures are those of the thd bench at code 1, at 304.8,
-304.6 and 303.8 mVpp, in the CI run of commit 309d86d. Every locked row and the
-project's noise row hold at every corner. The THD target holds, with the model
-0.7 to 1.5 dB cleaner than the transistors. The dynamic range estimate misses
-the 50 dB stretch row at tt and slow, because the model reaches 1% THD at 362
-to 383 mVpp while its output noise is about 430 uV rms. In make model of
+304.6 and 303.8 mVpp, in the CI run of commit 1d4c222, the first without the
+node 1 clamps. Every locked row and the project's noise row hold at every
+corner. The THD target holds, with the model 0.7 to 1.5 dB cleaner than the
+transistors. The dynamic range estimate misses the 50 dB stretch row at tt and
+slow, because the model reaches 1% THD at 362 to 383 mVpp while its output
+noise is about 430 uV rms. The 50.2 dB at fast rests on a model THD that is
+1.5 dB cleaner than the transistors' there (-44.5 against -43.0 dB), so the
+transistors would give about 49.5 dB if the 1% level scaled with the THD at
+300 mVpp. In make model of
 commit 9dea6a5, before node 1 lost its clamps, the bench's command took 44, 56
 and 31 s of one core at tt, slow and fast.
 
