@@ -398,16 +398,18 @@ def build_sheet(args):
                 ["inp, pd high", number(pd["v_inp_mv"], 0), "mV"],
                 ["inn, pd high", number(pd["v_inn_mv"], 0), "mV"]]
     text += [f"In power-down at fast (ff, 1.32 V, 85 C), from the pd bench of {lempf_run} (transistors). The "
-             "input pins are not clamped in power-down, so the signal source holds them near its own level and "
-             "drives only a leakage current into the filter. The power-down row counts the supply and the "
-             "reference, not the input pins.", ""]
+             "input pins are not clamped in power-down. With no signal current the source holds them near its own "
+             "level and drives only a leakage current into the filter. A signal current left on in power-down "
+             "has no termination at node 1 and swings the pins beyond the supply rails. The power-down row "
+             "counts the supply and the reference, not the input pins.", ""]
     text += list_table(["figure", "value", "unit"], pd_lines)
 
     text += section("Wake-up and code change")
-    text += [f"pd falls at 100 ns with a 10 MHz tone applied. The wake-up time is the worst of codes 1 and 5, "
-             "after which the output common mode stays within 20 mV and the tone within 0.5 dB of their final "
-             "values. The code step goes from 1 to 5 under the tone. Start-up is the same measure after a supply "
-             f"ramp with pd low. From the wake and startup benches of {lempf_run} (transistors).", ""]
+    text += [f"pd falls at 100 ns with a 10 MHz tone of 25 uA on each input applied. The wake-up time is the worst "
+             "of codes 1 and 5, after which the output common mode stays within 20 mV and the tone within 0.5 dB "
+             "of their final values. The code step goes from 1 to 5 under the tone. Start-up is the same measure "
+             "after a 100 ns supply ramp with pd low, the reference current present from the start and the same "
+             f"tone. From the wake and startup benches of {lempf_run} (transistors).", ""]
     wake = []
     for label, bench, name, unit in (("wake-up", "wake", "t_wake_ns", "ns"),
                                      ("code step settling", "wake", "t_code_step_ns", "ns"),

@@ -37,9 +37,9 @@ Figures are from transistors unless they say model. gm_gyr is simulated from its
 | attenuation beyond 3 fc, code 5 (dB) | at least 22 | 43.7 | 43.8 | 42.9 |
 | THD at 300 mVpp, 10 MHz, code 1 (dB) | at most -40 | -43.9 | -42.9 | -43.0 |
 | output swing of the THD run (mVpp) | at least 300 | 304.8 | 304.6 | 303.8 |
-| wake-up, worst of codes 1 and 5 (ns) | at most 500 | 99 | 151 | 108 |
+| wake-up, worst of codes 1 and 5, 25 uA tone (ns) | at most 500 | 99 | 151 | 108 |
 | code step from 1 to 5 (ns) | no row | 107 | 161 | 102 |
-| start-up, worst of codes 1 and 5 (ns) | at most 1000 | 92 | 139 | 84 |
+| start-up, worst of codes 1 and 5, 100 ns supply ramp (ns) | at most 1000 | 92 | 139 | 84 |
 | latched codes after the kicks | 0 | 0 | 0 | 0 |
 | node L common-mode overshoot, code 5 (%) | at most 30 | 0.43 | 0.38 | 0.40 |
 | power at codes 1 to 5 (mW) | at most 34 at code 5, tt | 6.7, 13.0, 19.3, 25.5, 31.8 | | |
@@ -114,7 +114,7 @@ Each run leaves its table in build/signoff/lempf.sim.BENCH/spec/table.md. The bl
 
 | pin | direction | description |
 |---|---|---|
-| inp, inn | input | differential signal current into node 1; not clamped in power-down, where the source holds them (576 mV and 0.54 uA each with the bench source at fast) |
+| inp, inn | input | differential signal current into node 1; not clamped in power-down. With no signal current the source holds them (576 mV and 0.54 uA each with the bench source at fast); a signal current left on in power-down swings them beyond the supply rails. |
 | outp, outn | output | differential signal current into the next stage |
 | code0, code1, code2 | input | cutoff code; 0 acts as 1, and 6 or 7 act as 5 |
 | pd | input | power-down, active high |
